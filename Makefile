@@ -14,7 +14,7 @@ dft4: install netlists layouts signoff
 test: install netlists layouts pytest signoff
 
 install:
-	@diasc --version >/dev/null 2>&1 && $(PYTHON) -c 'import pytest, yaml, klayout.db' 2>/dev/null \
+	@diasc --version >/dev/null 2>&1 && $(PYTHON) -c 'import pytest, yaml, klayout.db, numpy, scipy' 2>/dev/null \
 	    || $(PYTHON) -m pip install -q -e '.[test]'
 
 # xschem wants a writable ~/.xschem, which a fresh HOME lacks
