@@ -183,66 +183,48 @@ def block_start(lines, header):
     return lines.index(header)
 
 
-def test_bad_number(tmp_path, ss_text):
+def bad_number(words):
+    words[3] = "1.2x3"
+
+
+def nan_first(words):
+    words[0] = "nan"
+
+
+def drop_last(words):
+    words.pop()
+
+
+@pytest.mark.parametrize("block, offset, edit, message", [
+    ("conductance nfet_01v8 w=3.25 vg=1.6", 5, bad_number, "'1.2x3' is not a number"),
+    ("conductance pfet_01v8 w=0.42 vg=1.6", 3, nan_first, "not finite"),
+    ("conductance pfet_01v8 w=5 vg=1.6", 2, drop_last, "holds 32 values, not 33"),
+    ("charge pfet_01v8 vg=1.6", 4, drop_last, "not 17"),
+])
+def test_garbled_row(tmp_path, ss_text, block, offset, edit, message):
     def change(lines):
-        row = block_start(lines, "conductance nfet_01v8 w=3.25 vg=1.6") + 5
+        row = block_start(lines, block) + offset
         words = lines[row].split()
-        words[3] = "1.2x3"
+        edit(words)
         lines[row] = " ".join(words)
         change.line = row + 1
 
     path = garbled(tmp_path, ss_text, change)
-    refused(lambda: load_switch_table("ss", path), f"{path}:{change.line}:", "'1.2x3' is not a number")
+    refused(lambda: load_switch_table("ss", path), f"{path}:{change.line}:", message)
 
 
-def test_nan_refused(tmp_path, ss_text):
+@pytest.mark.parametrize("block, message", [
+    ("conductance nfet_01v8 w=1.7 vg=1.6", "conductance block nfet_01v8 w=1.7 vg=1.6 is missing"),
+    ("charge nfet_01v8 vg=1.6", "charge block nfet_01v8 vg=1.6 is missing"),
+])
+def test_missing_block(tmp_path, ss_text, block, message):
     def change(lines):
-        row = block_start(lines, "conductance pfet_01v8 w=0.42 vg=1.6") + 3
-        lines[row] = "nan " + lines[row].split(" ", 1)[1]
-        change.line = row + 1
-
-    path = garbled(tmp_path, ss_text, change)
-    refused(lambda: load_switch_table("ss", path), f"{path}:{change.line}:", "not finite")
-
-
-def test_short_row(tmp_path, ss_text):
-    def change(lines):
-        row = block_start(lines, "conductance pfet_01v8 w=5 vg=1.6") + 2
-        lines[row] = lines[row].rsplit(" ", 1)[0]
-        change.line = row + 1
-
-    path = garbled(tmp_path, ss_text, change)
-    refused(lambda: load_switch_table("ss", path), f"{path}:{change.line}:", "holds 32 values, not 33")
-
-
-def test_short_charge_row(tmp_path, ss_text):
-    def change(lines):
-        row = block_start(lines, "charge pfet_01v8 vg=1.6") + 4
-        lines[row] = lines[row].rsplit(" ", 1)[0]
-        change.line = row + 1
-
-    path = garbled(tmp_path, ss_text, change)
-    refused(lambda: load_switch_table("ss", path), f"{path}:{change.line}:", "not 17")
-
-
-def test_missing_block(tmp_path, ss_text):
-    def change(lines):
-        start = block_start(lines, "conductance nfet_01v8 w=1.7 vg=1.6")
+        start = block_start(lines, block)
         end = lines.index("", start)
         del lines[start:end + 1]
 
     path = garbled(tmp_path, ss_text, change)
-    refused(lambda: load_switch_table("ss", path), str(path), "nfet_01v8 w=1.7 vg=1.6 is missing")
-
-
-def test_missing_charge_block(tmp_path, ss_text):
-    def change(lines):
-        start = block_start(lines, "charge nfet_01v8 vg=1.6")
-        end = lines.index("", start)
-        del lines[start:end + 1]
-
-    path = garbled(tmp_path, ss_text, change)
-    refused(lambda: load_switch_table("ss", path), str(path), "charge block nfet_01v8 vg=1.6 is missing")
+    refused(lambda: load_switch_table("ss", path), str(path), message)
 
 
 def test_duplicated_block(tmp_path, ss_text):
@@ -456,3 +438,11 @@ def test_generator_exits_non_zero(generator, monkeypatch, capsys):
     assert "switch_tables: conductance.txt at tt: a value is NaN" in capsys.readouterr().err
     after = {corner: (ROOT / "diasc" / "tables" / f"switch_{corner}.txt").stat().st_mtime_ns for corner in CORNERS}
     assert after == before
+
+
+def test_committed_tables_hold_the_deck_widths(tables, generator):
+    # a deck changed without running the generator leaves stale tables
+    instances, _ = generator.read_deck()
+    widths = [width for _, device, width in instances if device == DEVICES[0]]
+    for table in tables.values():
+        assert list(table.widths) == widths
