@@ -227,7 +227,8 @@ def copy_correlation(m, reset=False, inputs=False):
     Eq. 5.26, 5.29 and 5.30 print approximations of these
     (copy_correlation_printed).
     """
-    covariance, _ = _two_point("share_and_multiply", m, reset, inputs)
+    operation = "share" if m == 1.0 else "share_and_multiply"
+    covariance, _ = _two_point(operation, m, reset, inputs)
     return correlation(covariance, 0, 1)
 
 

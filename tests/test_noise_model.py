@@ -177,6 +177,11 @@ def test_copy_correlations_exact(m):
 def test_printed_correlations_agree_at_m_one():
     assert copy_correlation_printed(1.0) == pytest.approx(-1.0)
     assert copy_correlation_printed(1.0, reset=True) == pytest.approx(-1.0)
+    assert copy_correlation(1.0) == pytest.approx(-1.0)
+    assert copy_correlation(1.0, reset=True) == pytest.approx(-1.0)
+    # two sampled inputs shared leave uncorrelated copies, where Eq. 5.30 prints -1
+    assert copy_correlation(1.0, reset=True, inputs=True) == pytest.approx(0.0, abs=1e-12)
+    assert copy_correlation_printed(1.0, reset=True, inputs=True) == pytest.approx(-1.0)
 
 
 def test_table_6_1_stage_3_correlation_is_eq_5_29():
