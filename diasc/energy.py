@@ -92,8 +92,9 @@ def tgate_for_settling(table, vdd, v_channel, capacitance, duration, time_consta
     capacitance is the capacitance that the switch charges, C/2 for a
     two-point share (section 4.5.1). The nfet width is searched over the
     table's widths with the pfet p_ratio times wider, and the resistance is
-    read at v_channel on both terminals. vdd must be the table's own supply. Returns the nfet width in um and the
-    energy in J that the drivers draw from vdd over one on-off cycle.
+    read at v_channel on both terminals. vdd must be the table's own supply.
+    Returns the nfet width in um and the energy in J that the drivers draw
+    from vdd over one on-off cycle.
     """
     positive(duration=duration, time_constants=time_constants, p_ratio=p_ratio)
     widths = table.widths
