@@ -7,11 +7,11 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 BLOCK := blocks/dft4
 
-.PHONY: dft4 test install netlists layouts pytest signoff clean
+.PHONY: dft4 test install netlists layouts pytest check signoff clean
 
 dft4: install netlists layouts signoff
 
-test: install netlists layouts pytest signoff
+test: install netlists layouts pytest check signoff
 
 install:
 	@diasc --version >/dev/null 2>&1 && $(PYTHON) -c 'import pytest, yaml, klayout.db, numpy, scipy' 2>/dev/null \
@@ -24,7 +24,7 @@ build/netlist/%.spice: $(BLOCK)/xschem/%.sch $(BLOCK)/xschem/%.sym
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1' -o build/netlist $<
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* in $@"; rm -f $@; exit 1; }
 
-netlists: build/netlist/share2.spice
+netlists: $(patsubst %,build/netlist/%.spice,share2 share2u sharemul)
 
 # magic exits 0 even when its script fails, so only a fresh file counts
 build/share2/devices.gds: $(BLOCK)/mag/share2_devices.tcl $(BLOCK)/share2.yaml
@@ -41,6 +41,12 @@ layouts: build/gds/share2.gds
 
 pytest: netlists
 	time $(PYTHON) -m pytest -q -rxX
+
+# the model held to ngspice on the characterisation cells, two benches at once
+check: netlists
+	time diasc check share2u -j 2
+	time diasc check sharemul -j 2
+	time diasc check share2 -j 2
 
 signoff: netlists layouts
 	time signoff run signoff/dft4.toml

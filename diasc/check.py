@@ -1,5 +1,6 @@
 """Model predictions held against simulated figures."""
 
+import math
 from dataclasses import dataclass
 
 # the static share cell's copy difference against 2 kT/C_node, on variance:
@@ -38,3 +39,94 @@ def compare(figure, predicted, simulated, tolerance):
     if not 0 < tolerance < 1:
         raise ValueError(f"{figure}: tolerance must lie between 0 and 1, got {tolerance!r}")
     return Comparison(figure, predicted, simulated, tolerance)
+
+
+# a trnoise transient of 1200 independent operations gives the variance with a
+# standard error of sqrt(2/1200) = 4.1 %, and its held samples and
+# fixed-density series source can read a few per cent low on top, so 15 % is
+# about three standard errors and still fails a factor of 2
+TRNOISE_TOLERANCE = 0.15
+
+# Eq. 4.2 and 4.3 with the tables' edge charge leave out the part of the
+# channel charge that the still-conducting half of the gate moves before it
+# opens; 0.1 mV is the floor under which the residual is too small to matter
+FEEDTHROUGH_TOLERANCE = 0.20
+FEEDTHROUGH_FLOOR_MV = 0.1
+
+# an error of e^-n moves by 25 % when n is off by 0.22, a few per cent of the
+# 5 to 8 time constants of a phase, which the tables' 1.6 % in R and the
+# switches' own junction capacitance take up
+SETTLING_TOLERANCE = 0.25
+
+
+@dataclass(frozen=True)
+class Row:
+    """One predicted figure beside its simulated one; allowed is the deviation that still passes."""
+    cell: str
+    corner: str
+    bench: str
+    run: str
+    figure: str
+    unit: str
+    predicted: float
+    simulated: float
+    allowed: float
+    rule: str
+
+    @property
+    def deviation(self):
+        return abs(self.simulated - self.predicted)
+
+    @property
+    def passed(self):
+        return self.deviation <= self.allowed
+
+    @property
+    def margin(self):
+        """Deviation over the allowed deviation: above 1 fails."""
+        return self.deviation / self.allowed
+
+    def line(self):
+        verdict = "pass" if self.passed else "FAIL"
+        return (f"{self.cell:<9} {self.corner:<3} {self.bench:<17} {self.figure:<36} {self.unit:<5} "
+                f"{self.predicted:>11.4g} {self.simulated:>11.4g}  {self.rule:<14} {verdict}")
+
+
+HEADER = (f"{'cell':<9} {'cnr':<3} {'bench':<17} {'figure':<36} {'unit':<5} "
+          f"{'predicted':>11} {'simulated':>11}  {'tolerance':<14} verdict")
+
+
+def _finite(figure, predicted, simulated):
+    for name, value in (("prediction", predicted), ("simulated value", simulated)):
+        if not math.isfinite(value):
+            raise ValueError(f"{figure}: {name} is not finite, got {value!r}")
+
+
+def relative_row(cell, bench, run, figure, unit, predicted, simulated, tolerance):
+    """A figure held within tolerance of its prediction, relative to the prediction."""
+    _finite(figure, predicted, simulated)
+    if not predicted > 0:
+        raise ValueError(f"{figure}: prediction must be positive, got {predicted!r}")
+    if not 0 < tolerance < 1:
+        raise ValueError(f"{figure}: tolerance must lie between 0 and 1, got {tolerance!r}")
+    return Row(cell.name, cell.corner, bench, run, figure, unit, predicted, simulated,
+               tolerance * predicted, f"{100 * tolerance:.0f} %")
+
+
+def feedthrough_row(cell, bench, run, figure, predicted_mv, simulated_mv):
+    """A residual held within 20 % of its prediction or 0.1 mV, whichever is wider."""
+    _finite(figure, predicted_mv, simulated_mv)
+    allowed = max(FEEDTHROUGH_TOLERANCE * abs(predicted_mv), FEEDTHROUGH_FLOOR_MV)
+    return Row(cell.name, cell.corner, bench, run, figure, "mV", predicted_mv, simulated_mv, allowed,
+               f"{100 * FEEDTHROUGH_TOLERANCE:.0f} % or {FEEDTHROUGH_FLOOR_MV:g} mV")
+
+
+def worst(rows):
+    """The row furthest outside its tolerance, or nearest to it; the first of equals."""
+    if not rows:
+        raise ValueError("worst of no rows")
+    found = rows[0]
+    for row in rows[1:]:
+        if row.margin > found.margin:
+            found = row
+    return found

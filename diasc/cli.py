@@ -1,7 +1,9 @@
 """The diasc command line."""
 
 import argparse
+import os
 import sys
+from pathlib import Path
 
 from diasc import __version__
 
@@ -14,6 +16,16 @@ COMMANDS = {
 }
 
 
+def _positive_count(word):
+    try:
+        value = int(word)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{word!r} is not a whole number") from None
+    if value < 1:
+        raise argparse.ArgumentTypeError(f"{word!r} must be at least 1")
+    return value
+
+
 def _parser():
     parser = argparse.ArgumentParser(
         prog="diasc", description="Sizing of passive charge-domain front ends on SKY130.")
@@ -21,8 +33,66 @@ def _parser():
     commands = parser.add_subparsers(dest="command", metavar="COMMAND")
     for name, summary in COMMANDS.items():
         sub = commands.add_parser(name, help=summary, description=summary)
-        sub.add_argument("arguments", nargs=argparse.REMAINDER)
+        if name == "check":
+            sub.add_argument("cell", help="share2, share2u or sharemul")
+            sub.add_argument("--corners", default="tt,ss,ff", help="corners of the locked limits, with commas")
+            sub.add_argument("--mc", type=_positive_count, help="this many mismatch samples as well")
+            sub.add_argument("--seed", type=int, help="the draw of the mismatch samples")
+            sub.add_argument("-j", "--jobs", type=_positive_count, default=min(2, os.cpu_count() or 1),
+                             help="benches run at once, one ngspice thread each")
+            sub.add_argument("--root", default=".", help="the project's root")
+        else:
+            sub.add_argument("arguments", nargs=argparse.REMAINDER)
     return parser
+
+
+def check(args):
+    from diasc import cellcheck
+    from diasc.check import HEADER, worst
+
+    if args.cell == "dft4":
+        print("diasc check dft4: the dft4 benches are not built yet", file=sys.stderr)
+        return 3
+    if args.seed is not None and args.mc is None:
+        print("diasc check: --seed draws mismatch samples and needs --mc", file=sys.stderr)
+        return 2
+    corners = [corner.strip() for corner in args.corners.split(",") if corner.strip()]
+    root = Path(args.root)
+    try:
+        runs = cellcheck.plan(root, args.cell, corners)
+    except cellcheck.CheckError as error:
+        print(f"diasc check: {error}", file=sys.stderr)
+        return 2
+
+    rows, failures = cellcheck.execute(root, runs, jobs=args.jobs)
+    sampled = []
+    if args.mc:
+        sampled, more = cellcheck.execute(root, runs, samples=args.mc, seed=args.seed, jobs=args.jobs)
+        failures += more
+
+    print(HEADER)
+    for row in rows:
+        print(row.line())
+    if sampled:
+        print(f"\nworst of {args.mc} mismatch samples" + (f", seed {args.seed}" if args.seed is not None else ""))
+        groups = {}
+        for row in sampled:
+            groups.setdefault((row.bench, row.corner, row.figure), []).append(row)
+        for group in groups.values():
+            print(worst(group).line())
+
+    judged = rows + sampled
+    failed = [row for row in judged if not row.passed]
+    print()
+    for bench in dict.fromkeys(row.bench for row in judged):
+        found = worst([row for row in judged if row.bench == bench])
+        print(f"worst {bench}: {found.figure} at {found.corner}, {found.deviation:.3g} {found.unit} off "
+              f"where {found.allowed:.3g} is allowed ({found.run})")
+    for failure in failures:
+        print(f"could not be read: {failure}")
+    print(f"{len(judged)} figures, {len(judged) - len(failed)} pass, {len(failed)} fail, "
+          f"{len(failures)} runs could not be read")
+    return 0 if not failed and not failures and judged else 1
 
 
 def main(argv=None):
@@ -31,5 +101,7 @@ def main(argv=None):
     if args.command is None:
         parser.print_usage(sys.stderr)
         return 2
+    if args.command == "check":
+        return check(args)
     print(f"diasc {args.command}: not built yet", file=sys.stderr)
     return 3

@@ -4,7 +4,7 @@ The tables are written by kit/switch_tables.py. Each corner file holds, for the
 sky130 nfet_01v8 and pfet_01v8 at L = 0.15 um and the corner's own gate supply
 V_G, the conductance between the two terminals on a 50 mV grid of V_S and V_D
 from 0 to V_G, and the charge drawn from V_G as the gate rises from 0 to V_G over
-a channel at V_ch.
+a channel at V_ch, with the charge that source and drain take in the same edge.
 
 Conductance is linear in W and bilinear in (V_S, V_D) on its logarithm, because
 a device near threshold changes exponentially over one step. Against a 10 mV
@@ -68,7 +68,7 @@ def _linear(grid, values, x):
 class SwitchTable:
     """The tables of one corner. Widths are in um, voltages in V."""
 
-    def __init__(self, path, corner, header, conductance, charge):
+    def __init__(self, path, corner, header, conductance, charge, terminal):
         self.path = path
         self.corner = corner
         self.header = header
@@ -79,6 +79,7 @@ class SwitchTable:
         # exponentially over one 50 mV step
         self._conductance = {key: np.log(matrix) for key, matrix in conductance.items()}
         self._charge = charge
+        self._terminal = terminal
 
     def conductance(self, device, width, vg, vs, vd, length=LENGTH):
         """Conductance in S between the terminals of one device, vectorised over vs and vd."""
@@ -104,13 +105,26 @@ class SwitchTable:
 
     def gate_charge(self, device, width, vg, vch, length=LENGTH):
         """Charge in C drawn from V_G as the gate of one device rises from 0 to V_G."""
+        return self._edge(self._charge, device, width, vg, vch, length)
+
+    def terminal_charge(self, device, width, vg, vch, length=LENGTH):
+        """Charge in C that source and drain take together as the gate rises from 0 to V_G.
+
+        It is negative: the channel and overlap charge that a rising gate
+        draws in comes from the terminals as electrons for an nfet, and a
+        pfet that turns off hands its holes back to them. A falling gate takes
+        the opposite charge.
+        """
+        return self._edge(self._terminal, device, width, vg, vch, length)
+
+    def _edge(self, blocks, device, width, vg, vch, length):
         self._check_device(device, length)
         vch = np.asarray(vch, dtype=float)
         scalar = vch.ndim == 0
         self._check_supply(vg)
         self._check_voltage(device, vg, "V_ch", vch)
 
-        channels, charges = self._charge[device, self.supply]
+        channels, charges = blocks[device, self.supply]
         result = 0.0
         for index, weight in self._width_weights(device, width):
             result = result + weight * _linear(channels, charges[index], vch)
@@ -203,7 +217,7 @@ class _Reader:
 
     def read(self):
         header = self.read_header()
-        conductance, charge = {}, {}
+        conductance, edges = {}, {"charge": {}, "terminal": {}}
         while self.position < len(self.lines):
             number, words = self.next("a block")
             if words[0] == "conductance":
@@ -211,23 +225,24 @@ class _Reader:
                 if key in conductance:
                     self.fail(number, f"conductance block {self.describe(key)} appears twice")
                 conductance[key] = matrix
-            elif words[0] == "charge":
+            elif words[0] in edges:
                 key, block = self.read_charge(number, words, header)
-                if key in charge:
-                    self.fail(number, f"charge block {key[0]} vg={key[1]:g} appears twice")
-                charge[key] = block
+                if key in edges[words[0]]:
+                    self.fail(number, f"{words[0]} block {key[0]} vg={key[1]:g} appears twice")
+                edges[words[0]][key] = block
             else:
-                self.fail(number, f"expected a conductance or charge block, found {words[0]!r}")
+                self.fail(number, f"expected a conductance, charge or terminal block, found {words[0]!r}")
 
         end = self.lines[-1][0]
         for device in header["devices"]:
             for supply in header["supplies"]:
-                if (device, supply) not in charge:
-                    self.fail(end, f"charge block {device} vg={supply:g} is missing")
+                for kind, blocks in edges.items():
+                    if (device, supply) not in blocks:
+                        self.fail(end, f"{kind} block {device} vg={supply:g} is missing")
                 for index in range(len(header["widths"])):
                     if (device, index, supply) not in conductance:
                         self.fail(end, f"conductance block {self.describe((device, index, supply), header)} is missing")
-        return SwitchTable(self.path, header["corner"], header, conductance, charge)
+        return SwitchTable(self.path, header["corner"], header, conductance, edges["charge"], edges["terminal"])
 
     def describe(self, key, header=None):
         header = header or self.header
@@ -302,9 +317,10 @@ class _Reader:
         return (device, index, supply), matrix
 
     def read_charge(self, number, words, header):
+        kind = words[0]
         fields = _fields(words[2:], ("vg",)) if len(words) > 2 else None
-        if fields is None or words[1] not in DEVICES:
-            self.fail(number, f"expected 'charge DEVICE vg=VG', found {' '.join(words)!r}")
+        if fields is None or len(words) < 2 or words[1] not in DEVICES:
+            self.fail(number, f"expected '{kind} DEVICE vg=VG', found {' '.join(words)!r}")
         device, (supply,) = words[1], self.numbers(number, [fields["vg"]], "block")
         if _find(header["supplies"], supply) is None:
             self.fail(number, f"vg={supply:g} is not on the table's grid")
@@ -319,15 +335,16 @@ class _Reader:
             self.fail(grid_number, f"vch must rise from 0 to {supply:g}")
 
         charges = np.zeros((len(header["widths"]), len(channels)))
+        sign, what = (1, "gate charge") if kind == "charge" else (-1, "terminal charge")
         for index, width in enumerate(header["widths"]):
-            row_number, row_words = self.next(f"the charge row of w={width:g}")
-            values = self.numbers(row_number, row_words, "charge")
+            row_number, row_words = self.next(f"the {kind} row of w={width:g}")
+            values = self.numbers(row_number, row_words, kind)
             if len(values) != len(channels) + 1:
                 self.fail(row_number, f"the row holds {len(values) - 1} charges, not {len(channels)}")
             if not math.isclose(values[0], width, rel_tol=1e-9):
                 self.fail(row_number, f"the row is for w={values[0]:g}, expected w={width:g}")
-            if min(values[1:]) <= 0:
-                self.fail(row_number, "a charge is not positive")
+            if min(sign * value for value in values[1:]) <= 0:
+                self.fail(row_number, f"a {what} is not {'positive' if sign > 0 else 'negative'}")
             charges[index] = values[1:]
         return (device, supply), (channels, charges)
 

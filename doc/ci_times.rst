@@ -28,4 +28,4 @@ The times below come from one run of ``.ci/run`` on 2026-12-19 in a clean clone 
      -
      - 43
 
-The switch tables are not made in CI. ``python3 kit/switch_tables.py`` writes them in 78 s on this machine, three corners one after the other.
+The switch tables are not made in CI. ``python3 kit/switch_tables.py`` writes them in 87 s on this machine (run of 2026-12-20), three corners one after the other.

@@ -168,14 +168,18 @@ The settling and energy models read the switches from tables of the kit, one fil
      - V_S and V_D from 0 to V_G in 50 mV steps, the chord I / (V_D - V_S) off the diagonal and the small-signal conductance on it
    * - gate charge
      - the charge drawn from V_G as the gate rises from 0 to V_G over a channel at V_ch, V_ch from 0 to V_G in 100 mV steps
+   * - terminal charge
+     - the charge that source and drain take together in the same edge, on the same grid; it is negative for both devices
    * - widths
      - 39 from 0.42 to 30 um, dense where the kit's binned models bend, each bin edge (0.55, 1, 3, 5 and 7 um) held on it and 2 nm above it
    * - corners
      - tt at 1.8 V and 25 C, ss at 1.6 V and 100 C, ff at 1.95 V and -40 C, as the locked corners give them
 
-``diasc.switch_tables.load_switch_table(corner)`` reads one file, and its ``conductance``, ``tgate_resistance`` and ``gate_charge`` interpolate linearly in width and bilinearly in (V_S, V_D) on the logarithm of the conductance, since a device near threshold changes exponentially over one step. A request at another supply, width, length or voltage than the file holds is an error, and so is a missing, garbled or truncated file: nothing is extrapolated.
+``diasc.switch_tables.load_switch_table(corner)`` reads one file, and its ``conductance``, ``tgate_resistance``, ``gate_charge`` and ``terminal_charge`` interpolate linearly in width and bilinearly in (V_S, V_D) on the logarithm of the conductance, since a device near threshold changes exponentially over one step. A request at another supply, width, length or voltage than the file holds is an error, and so is a missing, garbled or truncated file: nothing is extrapolated.
 
 ``python3 kit/switch_tables.py`` writes the files. It runs the bench ``kit/switch_tables.spice`` at each corner through ``signoff sim``, so that models, temperature and corner are sign-off's, checks every value it reads, and reads the new files back through the loader before it replaces the old ones. The bench ``kit/switch_check.spice`` is the second simulation. It measures the chord resistance of a minimum T-gate and of one with W_n = 2.3 um and W_p = 4.6 um, off the grid in width and voltage, at six voltage pairs at ss. In the run of ``tests/test_switch_tables.py`` on 2026-12-19 the tables came within 0.57 % of it, against a bound of 2 %. When the tables were made, interpolation in width was measured within 0.91 % of direct ngspice runs at 1/4, 1/2 and 3/4 of every width interval, and interpolation in voltage within 1.6 % of a 10 mV grid for T-gates of 0.42, 1 and 5 um.
+
+The terminal charge gives the clock feedthrough of a transmission gate. A rising edge takes T_n on the nfet and the opposite of T_p on the pfet, whose gate falls, so it puts T_p - T_n on the two nets it joins, and with fast gating half of that reaches each net. Eq. 4.2 and 4.3 then hold with an overlap of (T_p - T_n) / 2 V_G, which at 0.5 V and tt is +0.26 fF for the 1/2 um gate of the share cells and at 1.3 V is -0.25 fF, where the pfet leads. The second simulation of this figure is the feedthrough bench of ``diasc check`` (see the cell checks), and a hand check in ``tests/test_switch_tables.py`` holds the nfet's overlap and channel charge to 2 C_ov V_G and C_ox W L V_ov within bounds that a factor of 2 falls outside.
 
 Settling and the wire swap
 --------------------------

@@ -167,10 +167,16 @@ def conductances(folder, supply, instances, spacing):
     return tables
 
 
-def charges(folder, instances, supply):
-    """{(device, supply): (channels, {width: charges in C})}."""
-    path = folder / "charge.txt"
+def charges(folder, instances, supply, name="charge.txt", sign=1):
+    """{(device, supply): (channels, {width: charges in C})}.
+
+    charge.txt holds the charge drawn from the gate supply, which is positive;
+    terminal.txt the charge taken by source and drain, which is negative
+    (sign -1), because a rising gate drives positive charge out to them.
+    """
+    path = folder / name
     data = read_rows(path, ["supply", "channel"] + [name for name, _, _ in instances])
+    what = "gate charge" if sign > 0 else "terminal charge"
     found = {}
     for supply in (supply,):
         rows = data[np.isclose(data[:, 0], supply)]
@@ -179,8 +185,9 @@ def charges(folder, instances, supply):
         if len(rows) != len(expected) or not np.allclose(rows[:, 1], expected, atol=1e-9):
             raise TableBuildError(f"{path}: the channel voltages at {supply:g} V are not "
                                   f"0 to {supply:g} V in {CHANNEL_STEP:g} V steps")
-        if rows[:, 2:].min() <= 0:
-            raise TableBuildError(f"{path}: a gate charge at {supply:g} V is not positive")
+        if (sign * rows[:, 2:]).min() <= 0:
+            raise TableBuildError(f"{path}: a {what} at {supply:g} V is not "
+                                  f"{'positive' if sign > 0 else 'negative'}")
         for device in DEVICES:
             found[device, supply] = (expected, {width: rows[:, 2 + index]
                                                 for index, (_, kind, width) in enumerate(instances)
@@ -219,11 +226,12 @@ def run_corner(corner, instances, spacing, supply):
     folder = RUNS / corner
     conductance = {supply: conductances(folder, supply, instances, spacing)}
     charge = charges(folder, instances, supply)
+    terminal = charges(folder, instances, supply, "terminal.txt", sign=-1)
     print(f"{corner}: simulated and read in {time.monotonic() - start:.0f} s", flush=True)
-    return conductance, charge
+    return conductance, charge, terminal
 
 
-def write_table(path, corner, settings, widths, conductance, charge):
+def write_table(path, corner, settings, widths, conductance, charge, terminal):
     upper = all(symmetric(tables) for tables in conductance.values())
     passives = ", ".join(f"{key} {settings[key]}" for key in ("res", "cap") if key in settings)
     lines = [
@@ -239,6 +247,7 @@ def write_table(path, corner, settings, widths, conductance, charge):
         "# storage upper holds V_D >= V_S only, as the devices are symmetric to 0.1 %" if upper else
         "# storage full holds every V_D, as the devices are not symmetric to 0.1 %",
         "# charge in fC drawn from V_G as the gate rises from 0 to V_G over a channel at vch,",
+        "# and terminal, the charge in fC that source and drain take together in the same edge,",
         "# one row for each width, led by the width",
         f"corner {corner}",
         f"length {LENGTH:g}",
@@ -256,15 +265,16 @@ def write_table(path, corner, settings, widths, conductance, charge):
                           "v " + " ".join(f"{value:g}" for value in np.arange(len(table)) * STEP)]
                 lines += [" ".join(figure(value) for value in (row[index:] if upper else row))
                           for index, row in enumerate(table)]
-    for device in DEVICES:
-        for supply in conductance:
-            channels, rows = charge[device, supply]
-            lines += ["", f"charge {device} vg={supply:g}", "vch " + " ".join(f"{value:g}" for value in channels)]
-            lines += [f"{width:g} " + " ".join(figure(value * 1e15) for value in rows[width]) for width in widths]
+    for kind, blocks in (("charge", charge), ("terminal", terminal)):
+        for device in DEVICES:
+            for supply in conductance:
+                channels, rows = blocks[device, supply]
+                lines += ["", f"{kind} {device} vg={supply:g}", "vch " + " ".join(f"{value:g}" for value in channels)]
+                lines += [f"{width:g} " + " ".join(figure(value * 1e15) for value in rows[width]) for width in widths]
     path.write_text("\n".join(lines) + "\n")
 
 
-def check_written(path, corner, widths, conductance, charge):
+def check_written(path, corner, widths, conductance, charge, terminal):
     """Read the new file back through the loader and hold it to the simulated figures."""
     try:
         table = load_switch_table(corner, path)
@@ -281,6 +291,10 @@ def check_written(path, corner, widths, conductance, charge):
                 channels, rows = charge[device, supply]
                 if not np.allclose(table.gate_charge(device, width, supply, channels), rows[width], rtol=6e-4):
                     raise TableBuildError(f"{path}: the charge of {device} w={width:g} vg={supply:g} reads back wrong")
+                channels, rows = terminal[device, supply]
+                if not np.allclose(table.terminal_charge(device, width, supply, channels), rows[width], rtol=6e-4):
+                    raise TableBuildError(f"{path}: the terminal charge of {device} w={width:g} vg={supply:g} "
+                                          "reads back wrong")
 
 
 def main():
@@ -297,11 +311,11 @@ def main():
         results = {corner: run_corner(corner, instances, spacing, settings[corner]["vdd"]) for corner in CORNERS}
 
         TABLES.mkdir(parents=True, exist_ok=True)
-        for corner, (conductance, charge) in results.items():
+        for corner, (conductance, charge, terminal) in results.items():
             fresh = TABLES / f"switch_{corner}.txt.new"
             try:
-                write_table(fresh, corner, settings[corner], widths, conductance, charge)
-                check_written(fresh, corner, widths, conductance, charge)
+                write_table(fresh, corner, settings[corner], widths, conductance, charge, terminal)
+                check_written(fresh, corner, widths, conductance, charge, terminal)
             except BaseException:
                 fresh.unlink(missing_ok=True)
                 raise

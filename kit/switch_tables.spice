@@ -12,7 +12,8 @@ vsm sm smc 0
 xsmall spc g smc 0 sky130_fd_pr__nfet_01v8 w={w} l=0.15
 + ad={w*0.29} as={w*0.29} pd={2*(w+0.29)} ps={2*(w+0.29)} nrd={0.29/w} nrs={0.29/w}
 vq gq gc 0
-xcharge c gc c 0 sky130_fd_pr__nfet_01v8 w={w} l=0.15
+vt c ct 0
+xcharge ct gc ct 0 sky130_fd_pr__nfet_01v8 w={w} l=0.15
 + ad={w*0.29} as={w*0.29} pd={2*(w+0.29)} ps={2*(w+0.29)} nrd={0.29/w} nrs={0.29/w}
 .ends
 
@@ -27,7 +28,8 @@ vsm sm smc 0
 xsmall spc 0 smc g sky130_fd_pr__pfet_01v8 w={w} l=0.15
 + ad={w*0.29} as={w*0.29} pd={2*(w+0.29)} ps={2*(w+0.29)} nrd={0.29/w} nrs={0.29/w}
 vq gq gc 0
-xcharge c gc c g sky130_fd_pr__pfet_01v8 w={w} l=0.15
+vt c ct 0
+xcharge ct gc ct g sky130_fd_pr__pfet_01v8 w={w} l=0.15
 + ad={w*0.29} as={w*0.29} pd={2*(w+0.29)} ps={2*(w+0.29)} nrd={0.29/w} nrs={0.29/w}
 .ends
 
@@ -164,9 +166,11 @@ wrdata conductance.txt $columns
 let grid_points = length(v(s))
 print grid_points
 
-* charge drawn from the gate supply on the rising gate edge, one transient for
-* each channel voltage, 0.1 V apart and ending on the supply
+* charge drawn from the gate supply on the rising gate edge, and charge taken
+* by the source and drain together, one transient for each channel voltage,
+* 0.1 V apart and ending on the supply
 echo supply channel $instances > charge.txt
+echo supply channel $instances > terminal.txt
 set done = 0
 foreach grid 0 0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1 1.1 1.2 1.3 1.4 1.5 1.6 1.7 1.8 1.9 2
   set chan = $grid
@@ -177,12 +181,17 @@ foreach grid 0 0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1 1.1 1.2 1.3 1.4 1.5 1.6 1.7
     alter vch dc = $chan
     tran 20p 2.5n
     set row = ( $supply $chan )
+    set terminal_row = ( $supply $chan )
     foreach inst $instances
       let charge = integ(i(v.x{$inst}.vq))
       let q = charge[length(charge) - 1]
       set row = ( $row "$&q" )
+      let taken = integ(i(v.x{$inst}.vt))
+      let q = taken[length(taken) - 1]
+      set terminal_row = ( $terminal_row "$&q" )
     end
     echo $row >> charge.txt
+    echo $terminal_row >> terminal.txt
     destroy
   end
   if $grid > $supply - 0.001

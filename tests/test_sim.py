@@ -32,7 +32,7 @@ def test_failed_run_fails(tmp_path, monkeypatch):
 
 def test_run_without_log_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", fake_signoff(tmp_path, "exit 0") + os.pathsep + os.environ["PATH"])
-    with pytest.raises(FigureError, match="no such simulation log"):
+    with pytest.raises(FigureError, match="no simulation log"):
         run_bench(tmp_path, "signoff/dft4.toml", "share2_noise", "tt", NAMES)
 
 

@@ -86,6 +86,31 @@ def test_charge_grid_point_returns_the_stored_value(tables, ss_text):
         assert got * 1e15 == pytest.approx(stored[index], rel=1e-12)
 
 
+def test_terminal_grid_point_returns_the_stored_value(tables, ss_text):
+    block = re.search(r"(?m)^terminal pfet_01v8 vg=1.6\nvch (.*)\n((?:.*\n){3})", ss_text)
+    assert block, "terminal block pfet_01v8 vg=1.6 not found in switch_ss.txt"
+    channels = [float(word) for word in block.group(1).split()]
+    for row in block.group(2).splitlines():
+        width, *charges = (float(word) for word in row.split())
+        for index in (0, 7, len(channels) - 1):
+            got = tables["ss"].terminal_charge("pfet_01v8", width, 1.6, channels[index])
+            assert got == pytest.approx(charges[index] * 1e-15, rel=1e-12)
+
+
+def test_terminal_charge_by_hand(tables):
+    # an nfet that never turns on (V_ch = V_G) takes only its two overlaps,
+    # 2 C_ov V_G, and below threshold adds its channel, about Cox W L V_ov;
+    # factors of 2 either way fall outside these bounds
+    table = tables["tt"]
+    overlap = -table.terminal_charge("nfet_01v8", 1.0, 1.8, 1.8) / (2 * 1.8)
+    assert 0.15e-15 < overlap < 0.35e-15
+    channel = table.terminal_charge("nfet_01v8", 1.0, 1.8, 1.8) - table.terminal_charge("nfet_01v8", 1.0, 1.8, 0.0)
+    assert 0.8e-15 < channel < 1.8e-15
+    # twice the width takes twice the charge, within the width interpolation
+    assert table.terminal_charge("pfet_01v8", 2.0, 1.8, 0.9) == pytest.approx(
+        2 * table.terminal_charge("pfet_01v8", 1.0, 1.8, 0.9), rel=0.1)
+
+
 def test_vectorised_shape(tables):
     table = tables["tt"]
     va = np.linspace(0.1, 1.7, 12).reshape(3, 4)
@@ -200,6 +225,8 @@ def drop_last(words):
     ("conductance pfet_01v8 w=0.42 vg=1.6", 3, nan_first, "not finite"),
     ("conductance pfet_01v8 w=5 vg=1.6", 2, drop_last, "holds 32 values, not 33"),
     ("charge pfet_01v8 vg=1.6", 4, drop_last, "not 17"),
+    ("terminal nfet_01v8 vg=1.6", 3, lambda words: words.__setitem__(2, "0.5"), "terminal charge is not negative"),
+    ("terminal pfet_01v8 vg=1.6", 5, bad_number, "'1.2x3' is not a number"),
 ])
 def test_garbled_row(tmp_path, ss_text, block, offset, edit, message):
     def change(lines):
@@ -216,11 +243,12 @@ def test_garbled_row(tmp_path, ss_text, block, offset, edit, message):
 @pytest.mark.parametrize("block, message", [
     ("conductance nfet_01v8 w=1.7 vg=1.6", "conductance block nfet_01v8 w=1.7 vg=1.6 is missing"),
     ("charge nfet_01v8 vg=1.6", "charge block nfet_01v8 vg=1.6 is missing"),
+    ("terminal pfet_01v8 vg=1.6", "terminal block pfet_01v8 vg=1.6 is missing"),
 ])
 def test_missing_block(tmp_path, ss_text, block, message):
     def change(lines):
         start = block_start(lines, block)
-        end = lines.index("", start)
+        end = lines.index("", start) if "" in lines[start:] else len(lines)
         del lines[start:end + 1]
 
     path = garbled(tmp_path, ss_text, change)
@@ -421,6 +449,18 @@ def test_generator_stops_on_missing_charge_rows(tmp_path, generator):
     (tmp_path / "charge.txt").write_text("\n".join(rows) + "\n")
     with pytest.raises(generator.TableBuildError, match="channel voltages at 1.6 V"):
         generator.charges(tmp_path, INSTANCES, 1.6)
+
+
+def test_generator_stops_on_a_positive_terminal_charge(tmp_path, generator):
+    rows = ["supply channel n01 p01"]
+    channels = [round(0.1 * step, 9) for step in range(16)] + [1.6]
+    rows += [f"1.6 {channel:g} -1.0E-15 -2.0E-15" for channel in channels]
+    (tmp_path / "terminal.txt").write_text("\n".join(rows) + "\n")
+    generator.charges(tmp_path, INSTANCES, 1.6, "terminal.txt", sign=-1)
+    rows[3] = rows[3].replace("-2.0E-15", "2.0E-15")
+    (tmp_path / "terminal.txt").write_text("\n".join(rows) + "\n")
+    with pytest.raises(generator.TableBuildError, match="terminal charge at 1.6 V is not negative"):
+        generator.charges(tmp_path, INSTANCES, 1.6, "terminal.txt", sign=-1)
 
 
 def test_generator_exits_non_zero(generator, monkeypatch, capsys):

@@ -1,0 +1,40 @@
+v {xschem version=3.4.5 file_version=1.2
+}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -60 -60 60 -60 {}
+L 4 60 -60 60 60 {}
+L 4 60 60 -60 60 {}
+L 4 -60 60 -60 -60 {}
+L 4 -80 -40 -60 -40 {}
+L 4 60 -40 80 -40 {}
+L 4 -80 0 -60 0 {}
+L 4 60 0 80 0 {}
+L 4 -80 40 -60 40 {}
+L 4 60 40 80 40 {}
+L 4 0 -80 0 -60 {}
+L 4 0 60 0 80 {}
+B 5 -82.5 -42.5 -77.5 -37.5 {name=a dir=inout}
+B 5 77.5 -42.5 82.5 -37.5 {name=b dir=inout}
+B 5 -82.5 -2.5 -77.5 2.5 {name=s dir=inout}
+B 5 77.5 -2.5 82.5 2.5 {name=vr dir=inout}
+B 5 -82.5 37.5 -77.5 42.5 {name=phi dir=in}
+B 5 77.5 37.5 82.5 42.5 {name=rst dir=in}
+B 5 -2.5 -82.5 2.5 -77.5 {name=vdd dir=inout}
+B 5 -2.5 77.5 2.5 82.5 {name=vss dir=inout}
+T {a} -55 -47 0 0 0.2 0.2 {}
+T {b} 55 -47 0 1 0.2 0.2 {}
+T {s} -55 -7 0 0 0.2 0.2 {}
+T {vr} 55 -7 0 1 0.2 0.2 {}
+T {phi} -55 33 0 0 0.2 0.2 {}
+T {rst} 55 33 0 1 0.2 0.2 {}
+T {vdd} 4 -76 0 0 0.2 0.2 {}
+T {vss} 4 62 0 0 0.2 0.2 {}
+T {@name} -60 -76 0 0 0.2 0.2 {}
+T {@symname} -60 64 0 0 0.2 0.2 {}

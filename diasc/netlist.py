@@ -1,0 +1,176 @@
+"""Sizes of a cell read from the SPICE netlist that xschem writes, so that a prediction is for what ngspice runs."""
+
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from diasc.kit import mim_capacitance
+
+MIM = "sky130_fd_pr__cap_mim_m3_1"
+NFET = "sky130_fd_pr__nfet_01v8"
+PFET = "sky130_fd_pr__pfet_01v8"
+LENGTH = 0.15
+
+
+class NetlistError(Exception):
+    """A cell netlist that is missing or that this reader can't take."""
+
+
+@dataclass(frozen=True)
+class Capacitor:
+    name: str
+    top: str
+    bottom: str
+    width: float
+    length: float
+    count: int
+
+
+@dataclass(frozen=True)
+class Transistor:
+    name: str
+    drain: str
+    gate: str
+    source: str
+    body: str
+    model: str
+    width: float
+    length: float
+    count: int
+
+
+@dataclass(frozen=True)
+class Switch:
+    """A transmission gate: an nfet and a pfet across the same two nets."""
+    nets: tuple
+    wn: float
+    wp: float
+    gates: tuple
+
+
+@dataclass
+class Cell:
+    name: str
+    ports: list
+    path: Path
+    capacitors: list = field(default_factory=list)
+    transistors: list = field(default_factory=list)
+
+    def capacitance(self, net, passives="nom"):
+        """MiM capacitance in F from net to the cell's ground, vss."""
+        found = [one for one in self.capacitors if net in (one.top, one.bottom)]
+        if not found:
+            raise NetlistError(f"{self.path}: cell {self.name} has no capacitor on net {net!r}")
+        for one in found:
+            if {one.top, one.bottom} != {net, "vss"}:
+                raise NetlistError(f"{self.path}: {one.name} lies between {one.top} and {one.bottom}, "
+                                   f"not between {net} and vss")
+        return sum(one.count * mim_capacitance(one.width, one.length, passives) for one in found)
+
+    def switch(self, first, second):
+        """The transmission gate between two nets."""
+        nets = {first, second}
+        devices = [one for one in self.transistors
+                   if {one.drain, one.source} == nets and one.gate not in nets]
+        kinds = sorted(one.model for one in devices)
+        if kinds != [NFET, PFET]:
+            raise NetlistError(f"{self.path}: cell {self.name} has no transmission gate of one nfet and one "
+                               f"pfet between {first} and {second} (found {len(devices)} devices)")
+        for one in devices:
+            if abs(one.length - LENGTH) > 1e-9:
+                raise NetlistError(f"{self.path}: {one.name} has L = {one.length:g} um, and the switch "
+                                   f"tables hold L = {LENGTH:g} um only")
+        nfet = next(one for one in devices if one.model == NFET)
+        pfet = next(one for one in devices if one.model == PFET)
+        return Switch((first, second), nfet.width * nfet.count, pfet.width * pfet.count,
+                      (nfet.gate, pfet.gate))
+
+
+_SIZE = re.compile(r"^([A-Za-z]+)=(\S+)$")
+
+
+def read_cell(path, name=None):
+    """Read the one subcircuit of an xschem netlist, or the one called name."""
+    path = Path(path)
+    if not path.is_file():
+        raise NetlistError(f"{path}: no such netlist; run make netlists")
+    lines = _joined(path.read_text(errors="replace").splitlines())
+
+    cells, cell = [], None
+    for number, line in lines:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        head = words[0].lower()
+        if head == ".subckt":
+            if cell is not None or len(words) < 2:
+                raise NetlistError(f"{path}:{number}: a .subckt line inside another or without a name")
+            cell = Cell(words[1], words[2:], path)
+        elif head == ".ends":
+            if cell is None:
+                raise NetlistError(f"{path}:{number}: .ends without a .subckt")
+            cells.append(cell)
+            cell = None
+        elif cell is not None and head.startswith("x"):
+            _device(cell, path, number, words)
+        elif cell is not None and not head.startswith("."):
+            raise NetlistError(f"{path}:{number}: device {words[0]!r} is not a subcircuit call, "
+                               "which this reader does not take")
+    if cell is not None:
+        raise NetlistError(f"{path}: .subckt {cell.name} has no .ends")
+
+    chosen = [one for one in cells if name is None or one.name == name]
+    if len(chosen) != 1:
+        what = f"a subcircuit {name}" if name else "exactly one subcircuit"
+        raise NetlistError(f"{path}: expected {what}, found {', '.join(one.name for one in cells) or 'none'}")
+    return chosen[0]
+
+
+def _joined(lines):
+    joined = []
+    for number, line in enumerate(lines, 1):
+        if line.startswith("+") and joined:
+            joined[-1] = (joined[-1][0], joined[-1][1] + " " + line[1:])
+        else:
+            joined.append((number, line))
+    return joined
+
+
+def _device(cell, path, number, words):
+    sizes = {}
+    nets = []
+    for word in words[1:]:
+        match = _SIZE.match(word)
+        if match:
+            sizes[match.group(1).lower()] = match.group(2)
+        elif not sizes:
+            nets.append(word)
+    if not nets:
+        raise NetlistError(f"{path}:{number}: {words[0]} has no model")
+    model, nets = nets[-1], nets[:-1]
+
+    def number_of(key, default=None):
+        if key not in sizes:
+            if default is None:
+                raise NetlistError(f"{path}:{number}: {words[0]} has no {key.upper()}=")
+            return default
+        try:
+            return float(sizes[key])
+        except ValueError:
+            raise NetlistError(f"{path}:{number}: {words[0]} {key.upper()}={sizes[key]!r} is not a number") from None
+
+    count = number_of("m", 1.0) * number_of("mf", 1.0) * number_of("mult", 1.0)
+    if count != int(count) or count < 1:
+        raise NetlistError(f"{path}:{number}: {words[0]} has a multiplier of {count:g}")
+    if model == MIM:
+        if len(nets) != 2:
+            raise NetlistError(f"{path}:{number}: {words[0]} needs two nets, found {len(nets)}")
+        cell.capacitors.append(Capacitor(words[0], nets[0], nets[1], number_of("w"), number_of("l"), int(count)))
+    elif model in (NFET, PFET):
+        if len(nets) != 4:
+            raise NetlistError(f"{path}:{number}: {words[0]} needs four nets, found {len(nets)}")
+        if number_of("nf", 1.0) != 1:
+            raise NetlistError(f"{path}:{number}: {words[0]} has more than one finger")
+        cell.transistors.append(Transistor(words[0], *nets, model, number_of("w"), number_of("l"), int(count)))
+    else:
+        raise NetlistError(f"{path}:{number}: {words[0]} is a {model}, which this reader does not take")
