@@ -77,4 +77,161 @@ Each tolerance is stated once in ``diasc/check.py`` with its reason.
 Results
 -------
 
-The tables below are the output of ``diasc check share2u -j 3``, ``diasc check sharemul -j 3`` and ``diasc check share2 -j 4`` at tt, ss and ff, run on 2026-12-20 on the sources of the commit that adds this file. Every figure passed. Noise rows are variances in uV^2.
+The tables below are the output of ``diasc check share2u -j 3``, ``diasc check sharemul -j 3`` and ``diasc check share2 -j 4`` at tt, ss and ff, run on 2026-12-20 on the sources of commit f178bed. Every figure passed: 18 of share2u, 54 of sharemul and 39 of share2. Noise rows are variances in uV^2. The sharemul run took 77 s and the share2 run 192 s on 4 cores, most of it the three trnoise transients.
+
+share2u
+~~~~~~~
+
+::
+
+   cell      cnr bench             figure                               unit    predicted   simulated  tolerance      verdict
+   share2u   tt  feedthrough       residual a at 0.5 V                  mV        -0.8769     -0.8464  20 % or 0.1 mV pass
+   share2u   tt  feedthrough       residual b at 0.5 V                  mV         0.4384      0.4253  20 % or 0.1 mV pass
+   share2u   tt  feedthrough       residual a at 0.9 V                  mV        -0.2027     -0.1919  20 % or 0.1 mV pass
+   share2u   tt  feedthrough       residual b at 0.9 V                  mV         0.1013      0.0964  20 % or 0.1 mV pass
+   share2u   tt  feedthrough       residual a at 1.3 V                  mV         0.8206       0.848  20 % or 0.1 mV pass
+   share2u   tt  feedthrough       residual b at 1.3 V                  mV        -0.4103      -0.426  20 % or 0.1 mV pass
+   share2u   ss  feedthrough       residual a at 0.5 V                  mV        -0.5384     -0.5242  20 % or 0.1 mV pass
+   share2u   ss  feedthrough       residual b at 0.5 V                  mV         0.2692      0.2634  20 % or 0.1 mV pass
+   share2u   ss  feedthrough       residual a at 0.9 V                  mV         0.1354      0.1461  20 % or 0.1 mV pass
+   share2u   ss  feedthrough       residual b at 0.9 V                  mV       -0.06772     -0.0733  20 % or 0.1 mV pass
+   share2u   ss  feedthrough       residual a at 1.3 V                  mV          1.026       1.041  20 % or 0.1 mV pass
+   share2u   ss  feedthrough       residual b at 1.3 V                  mV        -0.5128      -0.523  20 % or 0.1 mV pass
+   share2u   ff  feedthrough       residual a at 0.5 V                  mV         -1.241      -1.164  20 % or 0.1 mV pass
+   share2u   ff  feedthrough       residual b at 0.5 V                  mV         0.6207      0.5852  20 % or 0.1 mV pass
+   share2u   ff  feedthrough       residual a at 0.9 V                  mV        -0.5867     -0.5742  20 % or 0.1 mV pass
+   share2u   ff  feedthrough       residual b at 0.9 V                  mV         0.2934      0.2885  20 % or 0.1 mV pass
+   share2u   ff  feedthrough       residual a at 1.3 V                  mV         0.6228       0.665  20 % or 0.1 mV pass
+   share2u   ff  feedthrough       residual b at 1.3 V                  mV        -0.3114      -0.334  20 % or 0.1 mV pass
+
+   worst feedthrough: residual a at 1.3 V at ff, 0.0422 mV off where 0.125 is allowed (feedthrough/ff)
+   18 figures, 18 pass, 0 fail, 0 runs could not be read
+
+sharemul
+~~~~~~~~
+
+::
+
+   cell      cnr bench             figure                               unit    predicted   simulated  tolerance      verdict
+   sharemul  tt  sharemul_noise    reset release, steal, Eq. 5.1        uV^2    2.292e+04   2.246e+04  5 %            pass
+   sharemul  tt  sharemul_noise    share release, operand, Eq. 5.19     uV^2    1.528e+04   1.527e+04  5 %            pass
+   sharemul  tt  sharemul_noise    share release, copy difference       uV^2    4.585e+04    4.53e+04  5 %            pass
+   sharemul  tt  sharemul_noise    share release, steal, Eq. 5.20       uV^2    1.528e+04   1.513e+04  5 %            pass
+   sharemul  tt  feedthrough       residual a at 0.5 V                  mV         0.8775      0.8142  20 % or 0.1 mV pass
+   sharemul  tt  feedthrough       residual b at 0.5 V                  mV         0.8775      0.8142  20 % or 0.1 mV pass
+   sharemul  tt  feedthrough       residual s at 0.5 V                  mV         -1.755      -1.599  20 % or 0.1 mV pass
+   sharemul  tt  feedthrough       residual a at 0.9 V                  mV         0.2027      0.1813  20 % or 0.1 mV pass
+   sharemul  tt  feedthrough       residual b at 0.9 V                  mV         0.2027      0.1813  20 % or 0.1 mV pass
+   sharemul  tt  feedthrough       residual s at 0.9 V                  mV        -0.4054     -0.3559  20 % or 0.1 mV pass
+   sharemul  tt  feedthrough       residual a at 1.3 V                  mV        -0.8201      -0.866  20 % or 0.1 mV pass
+   sharemul  tt  feedthrough       residual b at 1.3 V                  mV        -0.8201      -0.866  20 % or 0.1 mV pass
+   sharemul  tt  feedthrough       residual s at 1.3 V                  mV           1.64       1.699  20 % or 0.1 mV pass
+   sharemul  tt  settling          error at 0.306 V after 0.977 ns      %          0.2344      0.2442  25 %           pass
+   sharemul  tt  settling          error at 0.559 V after 1.54 ns       %          0.2334       0.245  25 %           pass
+   sharemul  tt  settling          error at 0.815 V after 4.49 ns       %          0.2221      0.2359  25 %           pass
+   sharemul  tt  settling          error at 1.04 V after 8.59 ns        %          0.2113      0.2251  25 %           pass
+   sharemul  tt  settling          error at 1.29 V after 3.41 ns        %          0.2246      0.2409  25 %           pass
+   sharemul  ss  sharemul_noise    reset release, steal, Eq. 5.1        uV^2    2.502e+04   2.425e+04  5 %            pass
+   sharemul  ss  sharemul_noise    share release, operand, Eq. 5.19     uV^2    1.668e+04   1.665e+04  5 %            pass
+   sharemul  ss  sharemul_noise    share release, copy difference       uV^2    5.004e+04   4.942e+04  5 %            pass
+   sharemul  ss  sharemul_noise    share release, steal, Eq. 5.20       uV^2    1.668e+04   1.654e+04  5 %            pass
+   sharemul  ss  feedthrough       residual a at 0.5 V                  mV         0.5387      0.5115  20 % or 0.1 mV pass
+   sharemul  ss  feedthrough       residual b at 0.5 V                  mV         0.5387      0.5115  20 % or 0.1 mV pass
+   sharemul  ss  feedthrough       residual s at 0.5 V                  mV         -1.077      -1.004  20 % or 0.1 mV pass
+   sharemul  ss  feedthrough       residual a at 0.9 V                  mV        -0.1354     -0.1533  20 % or 0.1 mV pass
+   sharemul  ss  feedthrough       residual b at 0.9 V                  mV        -0.1354     -0.1533  20 % or 0.1 mV pass
+   sharemul  ss  feedthrough       residual s at 0.9 V                  mV         0.2709      0.3014  20 % or 0.1 mV pass
+   sharemul  ss  feedthrough       residual a at 1.3 V                  mV         -1.025      -1.047  20 % or 0.1 mV pass
+   sharemul  ss  feedthrough       residual b at 1.3 V                  mV         -1.025      -1.047  20 % or 0.1 mV pass
+   sharemul  ss  feedthrough       residual s at 1.3 V                  mV          2.049       2.056  20 % or 0.1 mV pass
+   sharemul  ss  settling          error at 0.308 V after 2.2 ns        %          0.2214      0.2353  25 %           pass
+   sharemul  ss  settling          error at 0.562 V after 4.69 ns       %          0.2183      0.2461  25 %           pass
+   sharemul  ss  settling          error at 0.803 V after 23.8 ns       %          0.2057       0.241  25 %           pass
+   sharemul  ss  settling          error at 1.04 V after 7.78 ns        %          0.2179      0.2329  25 %           pass
+   sharemul  ss  settling          error at 1.29 V after 3.9 ns         %          0.2286      0.2447  25 %           pass
+   sharemul  ff  sharemul_noise    reset release, steal, Eq. 5.1        uV^2    2.073e+04   2.037e+04  5 %            pass
+   sharemul  ff  sharemul_noise    share release, operand, Eq. 5.19     uV^2    1.382e+04   1.387e+04  5 %            pass
+   sharemul  ff  sharemul_noise    share release, copy difference       uV^2    4.145e+04   4.114e+04  5 %            pass
+   sharemul  ff  sharemul_noise    share release, steal, Eq. 5.20       uV^2    1.382e+04   1.367e+04  5 %            pass
+   sharemul  ff  feedthrough       residual a at 0.5 V                  mV          1.243       1.088  20 % or 0.1 mV pass
+   sharemul  ff  feedthrough       residual b at 0.5 V                  mV          1.243       1.088  20 % or 0.1 mV pass
+   sharemul  ff  feedthrough       residual s at 0.5 V                  mV         -2.485      -2.134  20 % or 0.1 mV pass
+   sharemul  ff  feedthrough       residual a at 0.9 V                  mV          0.587      0.5562  20 % or 0.1 mV pass
+   sharemul  ff  feedthrough       residual b at 0.9 V                  mV          0.587      0.5562  20 % or 0.1 mV pass
+   sharemul  ff  feedthrough       residual s at 0.9 V                  mV         -1.174      -1.091  20 % or 0.1 mV pass
+   sharemul  ff  feedthrough       residual a at 1.3 V                  mV        -0.6225      -0.696  20 % or 0.1 mV pass
+   sharemul  ff  feedthrough       residual b at 1.3 V                  mV        -0.6225      -0.696  20 % or 0.1 mV pass
+   sharemul  ff  feedthrough       residual s at 1.3 V                  mV          1.245       1.364  20 % or 0.1 mV pass
+   sharemul  ff  settling          error at 0.306 V after 0.45 ns       %          0.2547      0.2679  25 %           pass
+   sharemul  ff  settling          error at 0.556 V after 0.632 ns      %          0.2598      0.2739  25 %           pass
+   sharemul  ff  settling          error at 0.811 V after 1.21 ns       %          0.2468       0.258  25 %           pass
+   sharemul  ff  settling          error at 1.06 V after 5.3 ns         %          0.2122      0.2036  25 %           pass
+   sharemul  ff  settling          error at 1.29 V after 2.9 ns         %          0.2225       0.239  25 %           pass
+
+   worst sharemul_noise: reset release, steal, Eq. 5.1 at ss, 773 uV^2 off where 1.25e+03 is allowed (sharemul_noise/ss)
+   worst feedthrough: residual s at 0.5 V at ff, 0.351 mV off where 0.497 is allowed (feedthrough/ff)
+   worst settling: error at 0.803 V after 23.8 ns at ss, 0.0353 % off where 0.0514 is allowed (settling/ss_phase_sm1_2.4524_phase_sm2_4.9386_phase_sm3_24.0326_phase_sm4_8.0267_phase_sm5_4.1522)
+   54 figures, 54 pass, 0 fail, 0 runs could not be read
+
+share2
+~~~~~~
+
+::
+
+   cell      cnr bench             figure                               unit    predicted   simulated  tolerance      verdict
+   share2    tt  share2_noise      copy difference, equilibrium         uV^2    4.585e+04   4.547e+04  5 %            pass
+   share2    tt  trnoise           copy difference, 1200 shares         uV^2    4.585e+04   4.639e+04  15 %           pass
+   share2    tt  feedthrough       residual a at 0.5 V                  mV              0      0.0001  20 % or 0.1 mV pass
+   share2    tt  feedthrough       residual b at 0.5 V                  mV              0      0.0001  20 % or 0.1 mV pass
+   share2    tt  feedthrough       residual a at 0.9 V                  mV              0           0  20 % or 0.1 mV pass
+   share2    tt  feedthrough       residual b at 0.9 V                  mV              0           0  20 % or 0.1 mV pass
+   share2    tt  feedthrough       residual a at 1.3 V                  mV              0           0  20 % or 0.1 mV pass
+   share2    tt  feedthrough       residual b at 1.3 V                  mV              0           0  20 % or 0.1 mV pass
+   share2    tt  settling          error at 0.303 V after 0.37 ns       %          0.2627      0.2697  25 %           pass
+   share2    tt  settling          error at 0.552 V after 0.653 ns      %          0.2572      0.2667  25 %           pass
+   share2    tt  settling          error at 0.801 V after 2.07 ns       %          0.2299      0.2415  25 %           pass
+   share2    tt  settling          error at 1.05 V after 4.04 ns        %          0.2191       0.228  25 %           pass
+   share2    tt  settling          error at 1.3 V after 1.57 ns         %          0.2422      0.2544  25 %           pass
+   share2    ss  share2_noise      copy difference, equilibrium         uV^2    5.004e+04   4.941e+04  5 %            pass
+   share2    ss  trnoise           copy difference, 1200 shares         uV^2    5.004e+04   4.604e+04  15 %           pass
+   share2    ss  feedthrough       residual a at 0.5 V                  mV              0      0.0002  20 % or 0.1 mV pass
+   share2    ss  feedthrough       residual b at 0.5 V                  mV              0      0.0002  20 % or 0.1 mV pass
+   share2    ss  feedthrough       residual a at 0.9 V                  mV              0      0.0001  20 % or 0.1 mV pass
+   share2    ss  feedthrough       residual b at 0.9 V                  mV              0      0.0001  20 % or 0.1 mV pass
+   share2    ss  feedthrough       residual a at 1.3 V                  mV              0           0  20 % or 0.1 mV pass
+   share2    ss  feedthrough       residual b at 1.3 V                  mV              0           0  20 % or 0.1 mV pass
+   share2    ss  settling          error at 0.302 V after 0.986 ns      %          0.2349      0.2467  25 %           pass
+   share2    ss  settling          error at 0.551 V after 2.2 ns        %          0.2261       0.251  25 %           pass
+   share2    ss  settling          error at 0.8 V after 11.6 ns         %          0.2093      0.2423  25 %           pass
+   share2    ss  settling          error at 1.05 V after 3.69 ns        %          0.2293      0.2401  25 %           pass
+   share2    ss  settling          error at 1.3 V after 1.82 ns         %          0.2511      0.2636  25 %           pass
+   share2    ff  share2_noise      copy difference, equilibrium         uV^2    4.145e+04   4.118e+04  5 %            pass
+   share2    ff  trnoise           copy difference, 1200 shares         uV^2    4.145e+04   4.293e+04  15 %           pass
+   share2    ff  feedthrough       residual a at 0.5 V                  mV              0      0.0002  20 % or 0.1 mV pass
+   share2    ff  feedthrough       residual b at 0.5 V                  mV              0      0.0002  20 % or 0.1 mV pass
+   share2    ff  feedthrough       residual a at 0.9 V                  mV              0           0  20 % or 0.1 mV pass
+   share2    ff  feedthrough       residual b at 0.9 V                  mV              0           0  20 % or 0.1 mV pass
+   share2    ff  feedthrough       residual a at 1.3 V                  mV              0           0  20 % or 0.1 mV pass
+   share2    ff  feedthrough       residual b at 1.3 V                  mV              0           0  20 % or 0.1 mV pass
+   share2    ff  settling          error at 0.304 V after 0.105 ns      %            0.31      0.3161  25 %           pass
+   share2    ff  settling          error at 0.553 V after 0.199 ns      %          0.3162      0.3256  25 %           pass
+   share2    ff  settling          error at 0.802 V after 0.492 ns      %          0.2815      0.2898  25 %           pass
+   share2    ff  settling          error at 1.05 V after 2.45 ns        %          0.2203      0.2083  25 %           pass
+   share2    ff  settling          error at 1.3 V after 1.32 ns         %          0.2378      0.2498  25 %           pass
+
+   worst share2_noise: copy difference, equilibrium at ss, 621 uV^2 off where 2.5e+03 is allowed (share2_noise/ss)
+   worst trnoise: copy difference, 1200 shares at ss, 3.99e+03 uV^2 off where 7.51e+03 is allowed (trnoise/ss_density_6.15026e-17_hold_1e-11_on_9.3e-10_period_1.23e-09_vcm_0.45)
+   worst feedthrough: residual a at 0.5 V at ss, 0.0002 mV off where 0.1 is allowed (feedthrough/ss)
+   worst settling: error at 0.8 V after 11.6 ns at ss, 0.033 % off where 0.0523 is allowed (settling/ss_phase_sh1_1.2359_phase_sh2_2.4457_phase_sh3_11.8227_phase_sh4_3.9364_phase_sh5_2.0692)
+   39 figures, 39 pass, 0 fail, 0 runs could not be read
+
+Findings
+--------
+
+The simulated feedthrough residuals lie between 14 % under and 13 % over the prediction, and the worst rows are at ff. The edge charge that the tables give is the quasi-static charge of a slow gate edge, and with the bench's 100 ps phase edge the nfet opens some tens of picoseconds before the pfet, which is still conducting and moves part of the nfet's channel charge on by capacitance, as slow gating would.
+
+The simulated settling errors lie between 5 % under and 17 % over the prediction, and 28 of the 30 lie over it. The largest gaps are at ss in the T-gate's weak region near 0.8 V, where R changes fastest with the operands. The switch's own junction and overlap capacitance, which the model leaves out, slows the simulated network in the same sense.
+
+The static noise benches read 0.4 % over to 3.1 % under the model, the under side coming from the switches' own capacitance. The trnoise transient of share2 read the copy difference 8.0 % low at ss, 1.2 % high at tt and 3.6 % high at ff. Before the hold was tied to a twentieth of the time constant, the same bench with 100 ps holds read 20 % low at tt and ss and failed; a switch that opens halfway through a held sample freezes about hold / 2 tau less than white noise would give. Runs at tt with V_CM = 0.5 V read 4.6 % low with 5 ps holds and 5.9 % low with 10 ps holds, and four seeds with 25 ps holds read between 6.1 and 7.8 % low, so a few per cent of the deficit does not come from the hold. The fixed series density 4kT R_on during the turn-off edge, where the true density rises with R, is the likely part, and it was not measured apart.
+
+A transient-noise bench of sharemul with replicas of both share gates was built and run at tt and ss. It took 9 minutes a corner with 25 to 50 ps holds, which the hold rule above would have to shorten further, so sharemul's noise is held by the static equilibrium bench instead, whose release events give the same variances without a transient. The deck is not kept.
