@@ -192,7 +192,9 @@ def test_unreadable_run_fails_with_a_line(tmp_path, monkeypatch, content, messag
 def test_command_exits_non_zero_on_an_unreadable_run(tmp_path):
     (tmp_path / "signoff").mkdir()
     (tmp_path / "signoff" / "dft4.limits.toml").write_text((ROOT / "signoff" / "dft4.limits.toml").read_text())
-    (tmp_path / "build").symlink_to(ROOT / "build")
+    # the fake run writes under build/check, so only the netlists are linked
+    (tmp_path / "build").mkdir()
+    (tmp_path / "build" / "netlist").symlink_to(ROOT / "build" / "netlist")
     (tmp_path / "blocks").symlink_to(ROOT / "blocks")
     env = dict(os.environ, PATH=fake_signoff(tmp_path, ""))
     result = subprocess.run([sys.executable, "-m", "diasc", "check", "share2u", "--corners", "tt",
@@ -235,7 +237,8 @@ def test_missing_settling_level_fails(tmp_path):
     benches.mkdir(parents=True)
     deck = (ROOT / "blocks" / "dft4" / "benches" / "settling.spice").read_text()
     (benches / "settling.spice").write_text(deck.replace(".param level4 = 1.05\n", ""))
-    (tmp_path / "build").symlink_to(ROOT / "build")
+    (tmp_path / "build").mkdir()
+    (tmp_path / "build" / "netlist").symlink_to(ROOT / "build" / "netlist")
     cell = cellcheck.Cell(tmp_path, "share2", "ss", cellcheck.corner_settings(ROOT)["ss"])
     with pytest.raises(cellcheck.CheckError, match="no .param level4"):
         cellcheck.settling_setup(cell)
