@@ -26,6 +26,13 @@ def test_relative_tolerance_edges(tolerance, sense):
     assert not relative(1 + sense * (tolerance + 1e-4), tolerance).passed
 
 
+def test_tolerance_is_relative_to_the_prediction():
+    # 4.0 against 3.8 is 5 % of the prediction and 5.3 % of the simulated value
+    assert relative(3.8001, check.NOISE_TOLERANCE, predicted=4.0).passed
+    assert not relative(3.0, check.NOISE_TOLERANCE, predicted=4.0).passed
+    assert "FAIL" in relative(3.0, check.NOISE_TOLERANCE, predicted=4.0).line()
+
+
 def test_tolerances_are_the_stated_ones():
     assert (check.NOISE_TOLERANCE, check.TRNOISE_TOLERANCE, check.SETTLING_TOLERANCE) == (0.05, 0.15, 0.25)
     assert (check.FEEDTHROUGH_TOLERANCE, check.FEEDTHROUGH_FLOOR_MV) == (0.20, 0.1)
