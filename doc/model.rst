@@ -259,3 +259,135 @@ Corner reduction
 ----------------
 
 ``diasc.corners.worst_corner`` reduces a figure over the corners to its worst value: the least SNDR, and the greatest spur, noise, settling error and energy. Every corner asked for must carry a finite number. A tie goes to the corner listed first, so the result does not depend on the order in which the corners were simulated. The fault ``tests/faults/worst_corner.patch`` makes it return the best corner, and its ``[[fault]]`` entry in ``signoff/dft4.toml`` runs ``tests/test_corners.py``, which must then fail.
+
+Flow graph
+----------
+
+``diasc.flowgraph`` describes a transform as a list of operations on named capacitors, in the order they happen. Each capacitor is named after the net of its top plate, has a size in unit capacitors and is of kind operand or steal. Voltages are deviations from V_CM. A real differential value x is held as +x/2 on the p capacitor and -x/2 on the n capacitor, and a complex sample is x_n = (v_ip - v_in) + j (v_qp - v_qn). The shares treat every bottom plate as grounded, as it is from the release of its bank to the end of the frame. An 8-point transform or a charge-sharing filter is another graph of the same operations.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 40 26
+
+   * - Operation
+     - Result
+     - Noise left
+   * - ``sample(capacitor, wire, bottom, phase)``
+     - the capacitor tracks one input half and is released
+     - kT/C, independent between copies
+   * - ``share(first, second, phase)``
+     - both end at (C_a v_a + C_b v_b) / (C_a + C_b)
+     - kT (diag(1/C) - 1/C_total) on the pair
+   * - ``reset(steal, phase)``
+     - the stealing capacitor goes to V_CM
+     - kT/C_s
+   * - ``share_and_multiply(first, second, steal, phase)``
+     - the two operands and the reset stealing capacitor are shorted, m = 2C / (2C + C_s)
+     - kT (diag(1/C) - 1/C_total) on the three
+   * - ``average(name, first, second)``
+     - a new node read as the mean of two nodes, which keep their values
+     - none
+
+A stage is a run of operations of one phase, and a capacitor takes part in at most one operation of a stage. A stealing capacitor is spent by its share-and-multiply and must be reset before it is used again. A bottom net serves the copies of one input wire of one bank. An operation on a missing or empty capacitor, a capacitor shared with itself, a bad wire or a size that is not positive raises ``GraphError`` (a ``ValueError``), whose message begins with the operation, for example ``phi1 share s0_ip1 with s0_ip1:``.
+
+``ComplexBuilder`` works on complex quantities, each held by two copies of four capacitors (re p, re n, im p, im n). A butterfly of one copy of A with one copy of B, seen through a wire map, emits four shares or share-and-multiplies, slot by slot. The result takes the output-copy wire swap of Eq. 6.13, so copy 1 holds the p capacitors of A's side and the n capacitors of B's side, and copy 2 the opposite. A butterfly destroys the operand copies it uses, and a destroyed copy used again is a ``GraphError``. A wire map takes each new slot from an old one, and any permutation of the four slots can be given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Wire map
+     - new re p
+     - new re n
+     - new im p
+     - new im n
+   * - ``NEGATE``
+     - re n
+     - re p
+     - im n
+     - im p
+   * - ``MINUS_J``
+     - im p
+     - im n
+     - re n
+     - re p
+   * - ``PLUS_J``
+     - im n
+     - im p
+     - re p
+     - re n
+
+Every figure below is derived from the one graph. Capacitances are given in F by capacitor name, and every capacitor must be named. Without them the nominal sizes give the ideal map.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 46 20
+
+   * - Method
+     - Result
+     - Reference thesis
+   * - ``input_map``
+     - real map from the 4N input halves to every node voltage
+     -
+   * - ``stage_matrices``
+     - each stage as v' = S v + U u, so S_i + E_i with actual capacitances
+     - Appendix B.1
+   * - ``widely_linear``
+     - X = A x + B conj(x) of one output copy, B being zero for a right graph
+     -
+   * - ``linear_error``
+     - the actual map F' and dF = F' - F, exact
+     - Appendix B.1
+   * - ``spur_dbc``
+     - largest off-bin output over the on-bin output for an on-bin complex tone with a start phase
+     -
+   * - ``covariances``
+     - covariance of every node after every operation, Cov' = T Cov T^T + N
+     - section 6.4.1, Table 5.1
+   * - ``bin_noise``, ``noise``
+     - variance of one output copy, Re = v(re p) - v(re n) and Im together, or of any read-out
+     -
+   * - ``bin_noise_by_event``, ``noise_by_event``
+     - the noise each operation leaves, carried to the read-out, which adds up to the total
+     - Eq. B.2
+   * - ``average_copies``
+     - mean of two output copies read as a further copy
+     - Eq. 5.34 to 5.36
+   * - ``switches``
+     - name, kind, two nets and phase of every switch
+     -
+   * - ``operand_pairs``
+     - the operands of every share by stage, for common-centroid placement
+     -
+
+``dft_deviations(graph)`` compares the ideal map with the exact DFT divided by N and returns the bins whose direct gains depart from it or whose conjugate gains are not zero.
+
+``dft4()`` builds the proving block. Sample n is taken on bank n in phase sample. Stage 1 (phi1) forms a0 and b0 from copy 1 and a1 and b1 from copy 2 with x2 or x3 negated. Stage 2 (phi2) forms X0 and X2 from copy 1 and copy 2 of a0 and b0, and X1 and X3 from copy 1 and copy 2 of a1 and b1. X3 is drawn as a1 - (-j b1), which is the +j crossing, so a -j drawn as a plain exchange of Re and Im is found on bins 1 and 3 (design review DR1).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 44 32
+
+   * - Item
+     - Name (example)
+     - Count
+   * - operand capacitor
+     - s{n}_{wire}{copy} (s0_ip1), wire ip, in, qp or qn
+     - 32, of 2 units each
+   * - bottom net
+     - bot{n}_{wire} (bot0_ip)
+     - 16
+   * - sampling switch
+     - sample_s0_ip1, between s0_ip1 and in_ip, phase smp0
+     - 32
+   * - bottom-plate switch
+     - bottom_bot0_ip, between bot0_ip and vss, phase bot0
+     - 16
+   * - processing switch
+     - phi1_s0_ip1_s2_ip1, between two operand capacitors, phase phi1 or phi2
+     - 32, 16 per stage
+   * - output
+     - bin k, copy 1 and copy 2, each with its re p, re n, im p and im n capacitors
+     - 8
+
+With equal operand capacitors every node carries kT/C after every stage, and one copy of a bin carries 4 kT/C, of which kT/C comes from sampling, kT/C from phi1 and 2 kT/C from phi2. At ss (373.15 K) with 180 fF operand capacitors that is 338 uV rms. The mean of the two copies of a bin carries 2 kT/C, because the phi2 processing noise of the two copies cancels. ``tests/test_flowgraph.py`` holds these figures to 1e-9 and recomputes the share and share-and-multiply rows of Table 5.1 through small graphs.
