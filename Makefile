@@ -7,7 +7,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 BLOCK := blocks/dft4
 
-.PHONY: dft4 test install netlists layouts pytest check signoff clean
+.PHONY: dft4 test install netlists layouts pytest check signoff sizing sampler-table clean
 
 dft4: install netlists layouts signoff
 
@@ -23,8 +23,11 @@ build/netlist/%.spice: $(BLOCK)/xschem/%.sch $(BLOCK)/xschem/%.sym
 	@rm -f $@
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1' -o build/netlist $<
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* in $@"; rm -f $@; exit 1; }
+	@# xschem leaves the parameters of the top schematic off its .subckt line, so they come from the symbol
+	@params=$$(sed -n 's/^template="name=[^ ]* *\(.*\)"$$/\1/p' $(word 2,$^)); \
+	    if [ -n "$$params" ]; then sed -i "s/^\.subckt $* .*/& $$params/" $@; fi
 
-netlists: $(patsubst %,build/netlist/%.spice,share2 share2u sharemul)
+netlists: $(patsubst %,build/netlist/%.spice,share2 share2u sharemul sampler)
 
 # magic exits 0 even when its script fails, so only a fresh file counts
 build/share2/devices.gds: $(BLOCK)/mag/share2_devices.tcl $(BLOCK)/share2.yaml
@@ -39,6 +42,14 @@ build/gds/share2.gds: $(BLOCK)/layout/share2.py build/share2/devices.gds $(BLOCK
 
 layouts: build/gds/share2.gds
 
+# the first sizing from the budgets, committed as blocks/dft4/sizing.yaml
+sizing:
+	$(PYTHON) -m diasc.budget $(BLOCK)/dft4.yaml
+
+# the sampler characterisation table, committed as diasc/tables/sampler.txt; not part of make test
+sampler-table: netlists
+	time $(PYTHON) -m diasc.sampler_table
+
 pytest: netlists
 	time $(PYTHON) -m pytest -q -rxX
 
@@ -47,6 +58,7 @@ check: netlists
 	time diasc check share2u -j 2
 	time diasc check sharemul -j 2
 	time diasc check share2 -j 2
+	time diasc check sampler -j 2
 
 signoff: netlists layouts
 	time signoff run signoff/dft4.toml

@@ -7,15 +7,17 @@ that the bench simulates and its corner from the locked limits.
 
 import math
 import re
+import threading
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from diasc import check, feedthrough, noise, settling
+from diasc import check, events, feedthrough, noise, settling
 from diasc.figures import FigureError
-from diasc.netlist import NetlistError, read_cell
+from diasc.kit import mim_capacitance
+from diasc.netlist import NFET, NetlistError, read_cell
 from diasc.sim import run_bench_runs
 from diasc.switch_tables import SwitchTableError, load_switch_table
 
@@ -53,6 +55,13 @@ CELLS = {
     "share2": ("share2_noise", "trnoise", "feedthrough", "settling"),
     "share2u": ("feedthrough",),
     "sharemul": ("sharemul_noise", "feedthrough", "settling"),
+    "sampler": ("release_1", "release_2", "sampler_trnoise"),
+}
+# steps that run a bench of another name, and those that take no mismatch samples
+STEP_BENCH = {"release_1": "release_noise", "release_2": "release_noise"}
+NOMINAL_ONLY = {
+    "release_1": "its weights come from the nominal capacitance matrix",
+    "release_2": "its weights come from the nominal capacitance matrix",
 }
 # instance prefix of each cell in the feedthrough and settling decks
 FEEDTHROUGH_PREFIX = {"share2": "eq", "share2u": "un", "sharemul": "sm"}
@@ -95,13 +104,13 @@ def deck_parameters(path):
 class Cell:
     """A cell under check with its sizes at one corner."""
 
-    def __init__(self, root, name, corner, settings):
+    def __init__(self, root, name, corner, settings, parameters=None):
         self.root = Path(root)
         self.name = name
         self.corner = corner
         self.vdd, self.kelvin, self.passives = settings
         try:
-            self.netlist = read_cell(self.root / NETLISTS / f"{name}.spice", name)
+            self.netlist = read_cell(self.root / NETLISTS / f"{name}.spice", name, parameters)
             self.table = load_switch_table(corner)
         except (NetlistError, SwitchTableError) as error:
             raise CheckError(str(error)) from None
@@ -336,13 +345,235 @@ def settling_rows(cell, figures, run):
     return rows
 
 
+# the sampler: its two release events, and the transient that holds them
+
+SAMPLER_DECKS = ("release_noise.spice", "sampler_trnoise.spice")
+SAMPLER_SIZES = ("cw", "cl", "wsn", "wsp", "ls", "wdn", "wdp", "ld", "wb", "lb")
+# the plan's range of V_CM
+SAMPLER_LEVELS = (0.5, 0.9)
+# The sized sampler's gates (2/4 um) fall under 300 ps at ff at every level.
+# At 150 ps the turn-off bias is about t_off / 3 tau = 7 %, and a run at the
+# sized gates read 3 to 9 % under its events at tt, ss and ff, inside the 15 %
+# of the comparison, so the sampler keeps its own floor.
+SAMPLER_FASTEST_NOISE_TIME_CONSTANT = 150e-12
+# the release deck holds one instance in each state of a cycle, and copy a is
+# read in the hold
+SAMPLER_STATES = ("track", "between", "open")
+SAMPLER_HOLD = "hold"
+SAMPLER_OUTPUT = "a"
+# the nets that the release deck drives, and the ports that its sources hold
+SAMPLER_NODES = ("a", "b", "bottom", "smpb1", "smpb2")
+SAMPLER_HELD = ("in", "smp", "bot", "vdd", "vss")
+MATRIX_TAGS = ("low", "high")
+RELEASES = {1: "bottom-plate release", 2: "top-plate release"}
+# bot rises 0.5 ns after it falls and its edge takes 0.1 ns; copy a is read
+# 0.2 ns later, once the bottom plates sit on ground again
+SAMPLER_AFTER_TRACK = 0.8e-9
+# the --at values keep six digits, so a weight that the bench was given can be
+# off by this much of the largest weight and still be the one diasc computed
+WEIGHT_DIGITS = 1e-5
+
+
+def sampler_parameters(root):
+    """The sampler sizes that both sampler decks set, which must agree, and the release deck's matrix frequencies."""
+    found = []
+    for deck, extra in zip(SAMPLER_DECKS, (MATRIX_TAGS, ())):
+        parameters = deck_parameters(Path(root) / BENCHES / deck)
+        missing = [name for name in (*SAMPLER_SIZES, *extra) if name not in parameters]
+        if missing:
+            raise CheckError(f"{BENCHES}/{deck}: no .param {missing[0]}")
+        found.append(parameters)
+    for name in SAMPLER_SIZES:
+        if found[0][name] != found[1][name]:
+            raise CheckError(f"{BENCHES}/{SAMPLER_DECKS[1]}: .param {name} = {found[1][name]:g}, "
+                             f"expected {found[0][name]:g} as in {SAMPLER_DECKS[0]}")
+    return {name: found[0][name] for name in SAMPLER_SIZES}, {tag: found[0][tag] for tag in MATRIX_TAGS}
+
+
+class SamplerCell(Cell):
+    """The sampler at one corner with the sizes of its decks, its trnoise timing and its measured events."""
+
+    def __init__(self, root, name, corner, settings):
+        sizes, self.frequencies = sampler_parameters(root)
+        super().__init__(root, name, corner, settings, sizes)
+        self.sizes = sizes
+        self.lock = threading.Lock()
+        self.events = None
+        self.passed = {}
+        self.timing = _sampler_timing(self)
+
+    @property
+    def level(self):
+        return self.timing["vcm"]
+
+
+def _mim(cell, net):
+    found = [one for one in cell.netlist.capacitors if net in (one.top, one.bottom)]
+    if not found:
+        raise CheckError(f"{cell.netlist.path}: cell {cell.name} has no capacitor on net {net!r}")
+    return sum(one.count * mim_capacitance(one.width, one.length, cell.passives) for one in found)
+
+
+def _bottom_switch(cell):
+    found = [one for one in cell.netlist.transistors if {one.drain, one.source} == {"bottom", "vss"}]
+    if len(found) != 1 or found[0].model != NFET:
+        raise CheckError(f"{cell.netlist.path}: cell {cell.name} has no single nfet from bottom to vss")
+    return found[0]
+
+
+def _sampler_noise(cell, level):
+    """(fastest, slowest) noise time constants and the series densities (top, bottom) at one level.
+
+    With both phases high, the copies' difference settles through the top-plate
+    switch alone and the bottom plate through its own switch in series with the
+    two top-plate switches and the two copies.
+    """
+    copy = max(_mim(cell, "a"), _mim(cell, "b"))
+    try:
+        top = max(cell.resistance(cell.switch("in", node))(level, level) for node in ("a", "b"))
+        device = _bottom_switch(cell)
+        bottom = 1 / cell.table.conductance("nfet_01v8", device.width * device.count, cell.vdd, 0.0, 0.0,
+                                            device.length)
+    except SwitchTableError as error:
+        raise CheckError(str(error)) from None
+    kt = noise.BOLTZMANN * cell.kelvin
+    return top * copy, (bottom + top / 2) * 2 * copy, 4 * kt * top, 4 * kt * bottom
+
+
+def _sampler_timing(cell):
+    """The level of the plan's V_CM range that needs the fewest held noise samples, and its timing.
+
+    Every level keeps its fastest noise time constant at SAMPLER_FASTEST_NOISE_TIME_CONSTANT
+    or more and its hold at a twentieth of it, as on share2.
+    """
+    low, high = SAMPLER_LEVELS
+    best = None
+    for level in np.arange(low, high + 1e-9, LEVEL_GRID):
+        level = round(float(level), 3)
+        fastest, slowest, top, bottom = _sampler_noise(cell, level)
+        if fastest < SAMPLER_FASTEST_NOISE_TIME_CONSTANT:
+            continue
+        hold = _hold(fastest)
+        track = _whole(TIME_CONSTANTS_PER_PHASE * slowest, hold)
+        period = _whole(track + SAMPLER_AFTER_TRACK, hold)
+        timing = {"vcm": level, "tgate_density": top, "bottom_density": bottom, "hold": hold, "track": track,
+                  "period": period}
+        if best is None or period / hold < best["period"] / best["hold"] - 1e-6:
+            best = timing
+    if best is None:
+        raise CheckError(f"{cell.name} at {cell.corner}: no level from {low:g} V to {high:g} V gives every noise "
+                         f"time constant {SAMPLER_FASTEST_NOISE_TIME_CONSTANT * 1e12:g} ps")
+    return best
+
+
+def _matrix_names():
+    return [f"z_{state}_{node}_{drive}_{tag}_{part}"
+            for state in (*SAMPLER_STATES, SAMPLER_HOLD) for node in SAMPLER_NODES for drive in SAMPLER_NODES
+            for tag in MATRIX_TAGS for part in ("re", "im")]
+
+
+def _networks(cell, figures):
+    """{state: Network} from the impedance matrices a release run printed, checked across its two frequencies."""
+    nets = {net for one in cell.netlist.capacitors for net in (one.top, one.bottom)}
+    nets |= {net for one in cell.netlist.transistors for net in (one.drain, one.gate, one.source, one.body)}
+    undriven = sorted(nets - set(SAMPLER_HELD) - set(SAMPLER_NODES))
+    if undriven:
+        raise CheckError(f"{cell.netlist.path}: net {undriven[0]} of {cell.name} is neither driven by "
+                         f"{SAMPLER_DECKS[0]} nor held by a source")
+    found = {}
+    try:
+        for state in (*SAMPLER_STATES, SAMPLER_HOLD):
+            measured = []
+            for tag in MATRIX_TAGS:
+                impedance = [[figures[f"z_{state}_{node}_{drive}_{tag}_re"]
+                              + 1j * figures[f"z_{state}_{node}_{drive}_{tag}_im"]
+                              for drive in SAMPLER_NODES] for node in SAMPLER_NODES]
+                measured.append(events.network(state, SAMPLER_NODES, impedance, cell.frequencies[tag]))
+            events.same_capacitance(*measured)
+            found[state] = measured[0]
+    except events.EventError as error:
+        raise CheckError(str(error)) from None
+    return found
+
+
+def _release_events(cell, figures):
+    networks = _networks(cell, figures)
+    try:
+        return events.release_events([networks[state] for state in SAMPLER_STATES], networks[SAMPLER_HOLD],
+                                     SAMPLER_OUTPUT, cell.kelvin)
+    except events.EventError as error:
+        raise CheckError(f"{cell.name} at {cell.corner}: {error}") from None
+
+
+def sampler_events(cell):
+    """The release events of the sampler at its level, from one run of the release deck that drives no event."""
+    with cell.lock:
+        if cell.events is None:
+            out = cell.root / "build" / "check" / cell.name / f"release_matrix_{cell.corner}"
+            runs = run_bench_runs(cell.root, CONFIG, "release_noise", cell.corner, _matrix_names(), out,
+                                  at={"vcm": cell.level, "event": 0})
+            cell.events = _release_events(cell, runs[0][1])
+        return cell.events
+
+
+def _release_setup(number):
+    def setup(cell):
+        def at():
+            event = sampler_events(cell)[number - 1]
+            start, stop = event.band()
+            found = {"vcm": cell.level, "event": number, "start": start, "stop": stop,
+                     **{f"w_{node}": float(value) for node, value in event.weights.items()}}
+            cell.passed[number] = found
+            return found
+        return at, ["event_uv", "noise_uv"] + _matrix_names()
+    return setup
+
+
+def _release_rows(number):
+    def rows(cell, figures, run):
+        event = _release_events(cell, figures)[number - 1]
+        passed = cell.passed.get(number)
+        if passed is None:
+            raise CheckError(f"{run}: no weights were passed for event {number}")
+        largest = max(abs(value) for value in event.weights.values())
+        for node, value in event.weights.items():
+            if abs(passed[f"w_{node}"] - value) > WEIGHT_DIGITS * largest:
+                raise CheckError(f"{run}: the weight passed on {node}, {passed[f'w_{node}']:.6g}, is not "
+                                 f"C_F^T g of the run's own matrices, {value:.6g}")
+        if not figures["event_uv"] > 0:
+            raise FigureError(f"{run}: event_uv is {figures['event_uv']:g}, and an event's integral is positive")
+        label = RELEASES[number]
+        ratio = (figures["noise_uv"] / figures["event_uv"]) ** 2
+        return [check.relative_row(cell, "release_noise", run, f"{label}, integral", "uV^2",
+                                   event.variance * 1e12, figures["event_uv"] ** 2, check.EVENT_TOLERANCE),
+                check.bracket_row(cell, "release_noise", run, f"{label}, .noise ratio", ratio,
+                                  check.NOISE_RATIO_BRACKET)]
+    return rows
+
+
+def sampler_trnoise_setup(cell):
+    return dict(cell.timing), ["samples", "held_uv"]
+
+
+def sampler_trnoise_rows(cell, figures, run):
+    if round(figures["samples"]) != OPERATIONS:
+        raise FigureError(f"{run}: {figures['samples']:g} samples, not {OPERATIONS}")
+    predicted = sum(event.variance for event in sampler_events(cell))
+    return [check.relative_row(cell, "sampler_trnoise", run, f"copy a, {OPERATIONS} samples", "uV^2",
+                               predicted * 1e12, figures["held_uv"] ** 2, check.SAMPLER_TRNOISE_TOLERANCE)]
+
+
 BENCH_STEPS = {
     "share2_noise": (share2_noise_setup, share2_noise_rows),
     "trnoise": (trnoise_setup, trnoise_rows),
     "sharemul_noise": (sharemul_noise_setup, sharemul_noise_rows),
     "feedthrough": (feedthrough_setup, feedthrough_rows),
     "settling": (settling_setup, settling_rows),
+    "release_1": (_release_setup(1), _release_rows(1)),
+    "release_2": (_release_setup(2), _release_rows(2)),
+    "sampler_trnoise": (sampler_trnoise_setup, sampler_trnoise_rows),
 }
+CELL_KINDS = {"sampler": SamplerCell}
 
 
 def plan(root, name, corners):
@@ -356,7 +587,7 @@ def plan(root, name, corners):
                          f"which holds {', '.join(settings)}")
     runs = []
     for corner in corners:
-        cell = Cell(root, name, corner, settings[corner])
+        cell = CELL_KINDS.get(name, Cell)(root, name, corner, settings[corner])
         for bench in CELLS[name]:
             at, names = BENCH_STEPS[bench][0](cell)
             runs.append((bench, corner, cell, at, names))
@@ -368,8 +599,14 @@ def execute(root, runs, samples=0, seed=None, jobs=2):
     def one(job):
         bench, corner, cell, at, names = job
         out = Path(root) / "build" / "check" / cell.name / f"{bench}_{corner}{'_mc' if samples else ''}"
+        if samples and bench in NOMINAL_ONLY:
+            return [], f"{cell.name} {bench} at {corner}: takes no mismatch samples, because {NOMINAL_ONLY[bench]}"
         try:
-            results = run_bench_runs(root, CONFIG, bench, corner, names, out, at=at, samples=samples, seed=seed)
+            # a step whose parameters need a simulation of their own works them out here
+            if callable(at):
+                at = at()
+            results = run_bench_runs(root, CONFIG, STEP_BENCH.get(bench, bench), corner, names, out, at=at,
+                                     samples=samples, seed=seed)
             rows = []
             for run, figures in results:
                 rows += BENCH_STEPS[bench][1](cell, figures, f"{bench}/{run}")

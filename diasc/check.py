@@ -15,6 +15,25 @@ NOISE_TOLERANCE = 0.05
 # about three standard errors and still fails a factor of 2
 TRNOISE_TOLERANCE = 0.15
 
+# an event's AC integral against kT g^T K g from the capacitance matrix that
+# the same run measures: the sampler's six events at tt, ss and ff agreed
+# within 0.35 %, while weighting only the frozen nodes reads a floating
+# bottom plate many times high (design review CR1)
+EVENT_TOLERANCE = 0.02
+
+# the sampler's 1200 held samples give the sum of its two release events with
+# a standard error of 4.1 %; at the sized gates they read 3 to 9 % low at tt,
+# ss and ff, of which the held noise samples, the modes faster than a hold and
+# the turn-off edge explain part, so 15 % is still past the bias and fails a
+# factor of 2
+SAMPLER_TRNOISE_TOLERANCE = 0.15
+
+# .noise of an event over its integral: the kit's tnoiMod = 1 gives a closed
+# switch at V_DS = 0 less drain noise than 4kT g_ds and never more, and read
+# 0.80 on share2 and 0.80 to 0.85 on the sampler's events, while a weight or
+# band off by a factor of 2 leaves the bracket
+NOISE_RATIO_BRACKET = (0.7, 1.0)
+
 # Eq. 4.2 and 4.3 with the tables' edge charge leave out the part of the
 # channel charge that the still-conducting half of the gate moves before it
 # opens; 0.1 mV is the floor under which the residual is too small to matter
@@ -87,6 +106,16 @@ def feedthrough_row(cell, bench, run, figure, predicted_mv, simulated_mv):
     allowed = max(FEEDTHROUGH_TOLERANCE * abs(predicted_mv), FEEDTHROUGH_FLOOR_MV)
     return Row(cell.name, cell.corner, bench, run, figure, "mV", predicted_mv, simulated_mv, allowed,
                f"{100 * FEEDTHROUGH_TOLERANCE:.0f} % or {FEEDTHROUGH_FLOOR_MV:g} mV")
+
+
+def bracket_row(cell, bench, run, figure, value, bracket):
+    """A ratio held inside a closed bracket (low, high), printed against its middle."""
+    low, high = bracket
+    _finite(figure, (low + high) / 2, value)
+    if not 0 <= low < high:
+        raise ValueError(f"{figure}: bracket must rise from zero or more, got {bracket!r}")
+    return Row(cell.name, cell.corner, bench, run, figure, "", (low + high) / 2, value, (high - low) / 2,
+               f"{low:g} to {high:g}")
 
 
 def worst(rows):

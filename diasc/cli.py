@@ -6,6 +6,7 @@ import sys
 from pathlib import Path
 
 from diasc import __version__
+from diasc.explain import TERMS as EXPLAIN_TERMS
 
 COMMANDS = {
     "size": "size a block for least area under every budget at every corner",
@@ -34,12 +35,18 @@ def _parser():
     for name, summary in COMMANDS.items():
         sub = commands.add_parser(name, help=summary, description=summary)
         if name == "check":
-            sub.add_argument("cell", help="share2, share2u or sharemul")
+            sub.add_argument("cell", help="share2, share2u, sharemul or sampler")
             sub.add_argument("--corners", default="tt,ss,ff", help="corners of the locked limits, with commas")
             sub.add_argument("--mc", type=_positive_count, help="this many mismatch samples as well")
             sub.add_argument("--seed", type=int, help="the draw of the mismatch samples")
             sub.add_argument("-j", "--jobs", type=_positive_count, default=min(2, os.cpu_count() or 1),
                              help="benches run at once, one ngspice thread each")
+            sub.add_argument("--root", default=".", help="the project's root")
+        elif name == "explain":
+            sub.add_argument("block", help="a block name (blocks/NAME/NAME.yaml) or the path of its description")
+            sub.add_argument("--sizing", help="the sizing file, by default the one the description names")
+            sub.add_argument("--corner", help="one corner of the locked limits, by default every corner")
+            sub.add_argument("--term", help="break one term into its parts: " + ", ".join(EXPLAIN_TERMS))
             sub.add_argument("--root", default=".", help="the project's root")
         else:
             sub.add_argument("arguments", nargs=argparse.REMAINDER)
@@ -95,6 +102,45 @@ def check(args):
     return 0 if not failed and not failures and judged else 1
 
 
+def _description(root, block):
+    path = Path(block)
+    if path.suffix in (".yaml", ".yml"):
+        return path if path.is_absolute() else root / path
+    return root / "blocks" / block / f"{block}.yaml"
+
+
+def explain(args):
+    from diasc import budget
+    from diasc.block import DescriptionError, load_block
+    from diasc.explain import explain as explain_block
+    from diasc.sampler import SamplerTableError, load_sampler_table
+    from diasc.sizing import load_sizing
+    from diasc.switch_tables import SwitchTableError
+
+    root = Path(args.root)
+    if args.term is not None and args.term not in EXPLAIN_TERMS:
+        print(f"diasc explain: --term {args.term!r}: expected one of {', '.join(EXPLAIN_TERMS)}", file=sys.stderr)
+        return 2
+    try:
+        block = load_block(_description(root, args.block), root)
+        sizing_path = Path(args.sizing) if args.sizing else block.sizing_path
+        sizing = load_sizing(sizing_path, block.name)
+        corners = None
+        if args.corner:
+            block.corner(args.corner)
+            corners = [args.corner]
+        sampler = load_sampler_table()
+        text, rows = explain_block(block, sizing, sampler, corners, args.term)
+    except (DescriptionError, SamplerTableError, SwitchTableError, budget.BudgetError) as error:
+        print(f"diasc explain: {error}", file=sys.stderr)
+        return 2
+    print(f"{block.name}, sizing {sizing_path}")
+    print(text)
+    unmet = sorted({f"{row.name} at {row.corner}" for row in rows if not row.met and "stretch" not in row.name})
+    print(f"unmet rows: {', '.join(unmet) if unmet else 'none'}")
+    return 0
+
+
 def main(argv=None):
     parser = _parser()
     args = parser.parse_args(argv)
@@ -103,5 +149,7 @@ def main(argv=None):
         return 2
     if args.command == "check":
         return check(args)
+    if args.command == "explain":
+        return explain(args)
     print(f"diasc {args.command}: not built yet", file=sys.stderr)
     return 3

@@ -53,6 +53,7 @@ class Cell:
     name: str
     ports: list
     path: Path
+    parameters: dict = field(default_factory=dict)
     capacitors: list = field(default_factory=list)
     transistors: list = field(default_factory=list)
 
@@ -89,8 +90,12 @@ class Cell:
 _SIZE = re.compile(r"^([A-Za-z]+)=(\S+)$")
 
 
-def read_cell(path, name=None):
-    """Read the one subcircuit of an xschem netlist, or the one called name."""
+def read_cell(path, name=None, parameters=None):
+    """Read the one subcircuit of an xschem netlist, or the one called name.
+
+    A size given as a parameter of the subcircuit takes its default from the
+    .subckt line, or its value from parameters where that names it.
+    """
     path = Path(path)
     if not path.is_file():
         raise NetlistError(f"{path}: no such netlist; run make netlists")
@@ -105,7 +110,15 @@ def read_cell(path, name=None):
         if head == ".subckt":
             if cell is not None or len(words) < 2:
                 raise NetlistError(f"{path}:{number}: a .subckt line inside another or without a name")
-            cell = Cell(words[1], words[2:], path)
+            ports = [word for word in words[2:] if "=" not in word]
+            defaults = dict(word.split("=", 1) for word in words[2:] if "=" in word)
+            if words[2 + len(ports):] != [word for word in words[2:] if "=" in word]:
+                raise NetlistError(f"{path}:{number}: .subckt {words[1]} has a port after its parameters")
+            unknown = sorted(set(parameters or {}) - set(defaults))
+            if unknown:
+                raise NetlistError(f"{path}:{number}: .subckt {words[1]} has no parameter {', '.join(unknown)}")
+            defaults.update({key: str(value) for key, value in (parameters or {}).items()})
+            cell = Cell(words[1], ports, path, {key.lower(): value for key, value in defaults.items()})
         elif head == ".ends":
             if cell is None:
                 raise NetlistError(f"{path}:{number}: .ends without a .subckt")
@@ -154,8 +167,15 @@ def _device(cell, path, number, words):
             if default is None:
                 raise NetlistError(f"{path}:{number}: {words[0]} has no {key.upper()}=")
             return default
+        word = sizes[key]
+        if re.fullmatch(r"'[A-Za-z_][A-Za-z0-9_]*'|\{[A-Za-z_][A-Za-z0-9_]*\}", word):
+            parameter = word[1:-1].lower()
+            if parameter not in cell.parameters:
+                raise NetlistError(f"{path}:{number}: {words[0]} {key.upper()}={word} names no parameter "
+                                   f"of {cell.name}")
+            word = cell.parameters[parameter]
         try:
-            return float(sizes[key])
+            return float(word)
         except ValueError:
             raise NetlistError(f"{path}:{number}: {words[0]} {key.upper()}={sizes[key]!r} is not a number") from None
 

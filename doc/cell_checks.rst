@@ -225,6 +225,44 @@ share2
    worst settling: error at 0.8 V after 11.6 ns at ss, 0.033 % off where 0.0523 is allowed (settling/ss_phase_sh1_1.2359_phase_sh2_2.4457_phase_sh3_11.8227_phase_sh4_3.9364_phase_sh5_2.0692)
    39 figures, 39 pass, 0 fail, 0 runs could not be read
 
+Sampler cell
+------------
+
+The sampler cell of dft4 holds the two copies of one input wire of one bank: two operands of two units each, a transmission gate from the input to each with its own inverter driver, and the bottom-plate nfet from their shared bottom net to vss. Output noise of dft4 is measured event by event, and the sampler's two events are its bottom-plate release and its top-plate release. ``diasc check sampler`` holds the event method to the capacitance matrix of the netlist and to a transient with noise sources, at tt, ss and ff.
+
+Each event is read with the switches held as they are just before it. The release_noise bench measures the impedance matrix of the five nets of the cell that no source holds (a, b, bottom and the two driver outputs) at 10 MHz and 100 MHz in four states of the cycle, and ``diasc/events.py`` takes C = Im(Y)/omega and G = Re(Y) from it. The two frequencies must give the same C within 0.1 %. The frozen groups of an event are the nets that float after it and not before, K = kT (S_F C S_F^T - S_F C S_A^T (S_A C S_A^T)^-1 S_A C S_F^T) is the covariance of their charges given the earlier ones, and g holds their gains to copy a in the hold, once the bottom plates are grounded again. A second run drives every net with w = C_F^T g and integrates 4kT Re(w^T Z w) from 300 times under the event's lowest pole to three times over its highest, where the 1/f^2 tail is added in closed form. The kit's diffusion resistances leave the impedance flat far above the poles, so a sweep to 300 times the highest pole read the events 4 to 6 % high. The floating bottom net has no bias path other than the open switch, and its pole must lie three decades under the start of the sweep.
+
+The sampler_trnoise bench runs 1200 samples with a noise source of density 4kT R_on from the switch tables in series with each of the three switches. As on share2, each source sits on a replica (a whole sampler for each top-plate gate, so that drivers and edges are the cell's own, and a lone nfet for the bottom switch), and the replica's current is copied across the switch under test. The bottom switch's copied current flows only while smp is high, because in the hold it would add its noise to the top plates without freezing any charge, and the event figures read the hold on a noiseless ground.
+
+The noise decks hold the sampler at the sizes of the first sizing (2/4 um gates and a 4 um bottom switch). At ff their fastest noise time constant falls under the 300 ps floor that share2's trnoise keeps at every V_CM from 0.5 to 0.9 V, so the sampler has a floor of its own, 150 ps, where the fixed series density during the turn-off edge biases the transient low by about 7 %. The level is the V_CM of that range that needs the fewest held noise samples.
+
+``diasc check sampler --corners tt,ss,ff -j 3`` on 2026-12-20 took 7 minutes 38 seconds and printed:
+
+.. code-block:: text
+
+   cell      cnr bench             figure                               unit    predicted   simulated  tolerance      verdict
+   sampler   tt  release_noise     bottom-plate release, integral       uV^2         9959        9963  2 %            pass
+   sampler   tt  release_noise     bottom-plate release, .noise ratio                0.85      0.8322  0.7 to 1       pass
+   sampler   tt  release_noise     top-plate release, integral          uV^2    1.059e+04    1.06e+04  2 %            pass
+   sampler   tt  release_noise     top-plate release, .noise ratio                   0.85      0.8381  0.7 to 1       pass
+   sampler   tt  sampler_trnoise   copy a, 1200 samples                 uV^2    2.055e+04    1.99e+04  15 %           pass
+   sampler   ss  release_noise     bottom-plate release, integral       uV^2    1.088e+04   1.088e+04  2 %            pass
+   sampler   ss  release_noise     bottom-plate release, .noise ratio                0.85      0.8121  0.7 to 1       pass
+   sampler   ss  release_noise     top-plate release, integral          uV^2    1.157e+04   1.158e+04  2 %            pass
+   sampler   ss  release_noise     top-plate release, .noise ratio                   0.85      0.8081  0.7 to 1       pass
+   sampler   ss  sampler_trnoise   copy a, 1200 samples                 uV^2    2.245e+04   2.033e+04  15 %           pass
+   sampler   ff  release_noise     bottom-plate release, integral       uV^2         8974        8992  2 %            pass
+   sampler   ff  release_noise     bottom-plate release, .noise ratio                0.85      0.7962  0.7 to 1       pass
+   sampler   ff  release_noise     top-plate release, integral          uV^2         9546        9579  2 %            pass
+   sampler   ff  release_noise     top-plate release, .noise ratio                   0.85      0.8484  0.7 to 1       pass
+   sampler   ff  sampler_trnoise   copy a, 1200 samples                 uV^2    1.852e+04   1.768e+04  15 %           pass
+
+   worst release_noise: bottom-plate release, .noise ratio at ff, 0.0538  off where 0.15 is allowed (release_1/ff_event_1.0_start_2471320.0_stop_337654000000.0_vcm_0.85_w_a_0.487063_w_b_0.487063_w_bottom_-0.985658_w_smpb1_-1.98093e-18_w_smpb2_-1.58451e-17)
+   worst sampler_trnoise: copy a, 1200 samples at ss, 2.12e+03 uV^2 off where 3.37e+03 is allowed (sampler_trnoise/ss_bottom_density_6.55874e-18_hold_1e-10_period_8.5e-09_tgate_density_2.17827e-16_track_7.7e-09_vcm_0.8)
+   15 figures, 15 pass, 0 fail, 0 runs could not be read
+
+Every release integral lies within 0.35 % of kT g^T K g, and each lies within 4 % of kT/2C of its copy (10353 uV^2 at tt for 198.8 fF), the bottom-plate release under it and the top-plate release over it, while their sum lies within 1 % of kT/C. .noise reads 0.80 to 0.85 of the integral, the low side of the kit's tnoiMod = 1 (P1). The trnoise transient reads 3.2 % under the sum of the two events at tt, 9.4 % at ss and 4.5 % at ff. The held noise samples, the modes faster than a hold and the fixed series density during the turn-off edge explain part of that, and the rest is not explained, as on share2. A run of the same check with 1/2 um gates and a 2 um bottom switch read 6 to 9 % under at every corner, and four seeds at tt read 4.8 to 7.7 % under. The planted bug ``tests/faults/frozen_weights.patch`` keeps the weights only on the nets whose charge the event freezes; tests/test_release_noise.py then reads the event at about 60 times kT g^T K g and fails.
+
 Findings
 --------
 

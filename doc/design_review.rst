@@ -3,7 +3,16 @@ Design review
 
 The plan of dft4 went through a design review before design work began, and a second review of the plan and the specification followed. Each finding below keeps its number from the review that raised it (DR for the first, SR for the second). Findings made while building the cells are numbered P. The last column names the test or run that covers a finding, or the step of the order of work that will cover it while it is not yet covered.
 
-Steps of the order of work: 1 share cell, layout and sign-off in CI; 2 model library; 3 flow graph, cascade noise, sampler table, sizing and cell checks; 4 dft4 schematic and benches; 5 dft4 layout, extraction and the capacitor and switch faults; 6 views and the complete commands.
+The order of work was revised after the share cell landed, so that the dft4 benches come before the sizing search. Its eight steps are:
+
+1. the share cell through layout and sign-off in CI, with the static noise check and its fault;
+2. the model library with its equation tests and the corner reduction;
+3. the cell benches of ``diasc check`` on share2, share2u and sharemul;
+4. the dft4 flow graph with its cascade noise, the sampler cell and its characterisation table, ``diasc explain`` and the first sizing;
+5. the dft4 schematic, symbol and benches, with schematic results at tt, ss and ff, the Monte Carlo spur and ``diasc check dft4``;
+6. ``diasc size`` with its search, the quarter-width decision and the benches rerun at the sized point;
+7. the dft4 layout, extracted results and the capacitor and switch faults;
+8. the LEF, Verilog-A model and datasheet, and the complete ``build`` and ``signoff`` commands.
 
 First review
 ------------
@@ -19,43 +28,43 @@ First review
    * - DR1
      - serious
      - Multiplication by -j takes the new real part from the imaginary wires unchanged and the new imaginary part from the real wires crossed (Im+ from Re-, Im- from Re+). A plain exchange of Re and Im would give j conj(b) and send a 90 degree bin-1 tone wholly into X3.
-     - Not yet covered. Step 3: a unit test holds the flow-graph matrix to numpy's FFT on random complex inputs. Step 4: the tone bench.
+     - Partly covered. tests/test_flowgraph.py holds the matrix of the dft4 flow graph to numpy's FFT on random complex inputs, and a graph with -j drawn as a plain exchange of Re and Im fails the same comparison. Step 5: the tone bench.
    * - DR2
      - serious
      - Each bottom plate is grounded again once its bank's top-plate switch is open, and stays grounded through phi1, phi2 and read-out, so that a share between banks can move net charge.
-     - Not yet covered. Step 3: the flow-graph charge model. Step 4: the tone bench at every corner.
+     - Partly covered. The flow graph treats every bottom plate as grounded from the release of its bank to the end of the frame, which is the fix, and the phase timing of the sizing file keeps bot n high outside its release. Step 5: the tone bench at every corner.
    * - DR3
      - serious
      - A floating bottom-plate node holds only the two copies of one input wire of one bank, which takes 16 bottom-plate switches. The sampler table is made on that drawn topology.
-     - Not yet covered. Step 3: the sampler characterisation bench. Step 4: the tone bench.
+     - Partly covered. The sampler cell holds the two copies of one input wire of one bank on their own bottom net, and its benches and characterisation table are made on it. Step 5: the tone bench.
    * - DR4
      - serious
      - Each bin is driven at two start phases 45 degrees apart (22.5 and 67.5 degrees), with no zero sample. One complex gain per bin is fitted over both, and the ideal is taken at the real sampling instants. The Monte Carlo deck uses 22.5 degrees, and sampler linearity has its own off-bin bench.
-     - Not yet covered. Step 4: post-script tests with a synthetic third-harmonic sampler and a halved capacitor. Step 5: the halved-capacitor fault on spec:spur.
+     - Not yet covered. Step 5: post-script tests with a synthetic third-harmonic sampler and a halved capacitor. Step 7: the halved-capacitor fault on spec:spur.
    * - DR5
      - serious
      - One deck loads the models once and runs all its tones, and the Monte Carlo deck runs one phase per tone. The time of every CI step on two cores is measured and kept in the CI time table, with 40 minutes as the target.
-     - Partly covered. The CI time table holds the steps that exist today (step 1). The dft4 decks arrive in step 4.
+     - Partly covered. The CI time table holds the steps that exist today. The dft4 decks arrive in step 5.
    * - DR6
      - moderate
      - One complex gain is fitted per bin, so a response that differs from bin to bin, such as the sampler's RC lag, is not counted as distortion.
-     - Not yet covered. Step 4: a post-script test with a pure delay, which must read as no error.
+     - Not yet covered. Step 5: a post-script test with a pure delay, which must read as no error.
    * - DR7
      - moderate
      - The quarter-width butterfly switch fault is decided when the sizing lands. If a quarter of the chosen width cannot be drawn or its error cannot be caught, the fault stays a listed miss with that analysis. Switches are not widened and phases are not shortened to catch it.
-     - Not yet covered. Step 3: the sizing report with every switch width and settling margin. Pending row diasc:fault:switch_quarter.
+     - Partly covered. ``diasc explain dft4 --term settling`` prints the settling error and margin of every operation for the first sizing, and the sizing file gives every switch width. Step 6 decides the fault. Pending row diasc:fault:switch_quarter.
    * - DR8
      - moderate
      - The settle bench runs a set of static patterns in which every processing switch sees full-scale operands of opposite sign, and reports the worst operation.
-     - Not yet covered. Step 4: a coverage test that each of the 32 processing switches has its pattern.
+     - Not yet covered. Step 5: a coverage test that each of the 32 processing switches has its pattern.
    * - DR9
      - moderate
      - Energy is the supply voltage times the charge drawn from vdd over a frame, plus V_high times the charge each phase source delivers on its rising edges. The integral of v times i would count only part of the gate charge of a source with slow edges.
-     - Not yet covered. Step 4: an energy post-script test against C V^2 of a known capacitor load.
+     - Not yet covered for dft4. Step 5: an energy post-script test against C V^2 of a known capacitor load.
    * - DR10
      - moderate
      - V_FS and the sampling switch width are chosen together, the bottom-plate switches are sized for their own current, and the sizing report gives the energy of every switch class at ff.
-     - Not yet covered. Step 3: the sizing report. Steps 4 and 5: spec:energy at ff.
+     - Partly covered. ``diasc explain dft4 --term energy`` gives the energy of every switch class at every corner for the first sizing. Steps 5 and 7: spec:energy at ff.
    * - DR11
      - moderate
      - The static share bench reads the difference of the two copies, whose variance is 2 kT/C_node, and its bias resistors have their corner far below the start of the sweep, so their own noise stays out of the reading.
@@ -63,7 +72,7 @@ First review
    * - DR12
      - moderate
      - The trnoise transient runs on the share cell over 1200 share operations, where the 15 % tolerance is five standard errors, and not on the whole dft4.
-     - Not yet covered. The cell checks of step 3 (diasc check share2).
+     - Covered. ``diasc check share2`` runs the trnoise bench over 1200 share operations at tt, ss and ff and holds it to 2 kT/C_node within 15 % (doc/cell_checks.rst).
 
 Second review
 -------------
@@ -81,11 +90,41 @@ These cases were found by reading the plan and the specification. Both concern b
    * - SR1
      - serious
      - The tone bench fits a free complex gain per bin and reads spurs by magnitude, so an output delivered with the wrong sign or rotation (say -X2, or X0 with Re and Im exchanged) passes every row, and X0 is never driven by an on-bin tone. Rule: a set of static frames with unequal I and Q drives each of X0 to X3, and every output pair is held, with its sign, to the exact DFT without a fitted gain. A disagreement fails the bench.
-     - Not built yet (step 4). Pending row dft4:spec:sndr*.
+     - Not built yet (step 5). Pending row dft4:spec:sndr*.
    * - SR2
      - serious
      - Tracking is not an operation of the settle bench, so a bank that re-tracks for too few time constants leaves part of the last transform on its capacitors. Four time constants leave 1.8 % of V_FS against the 0.2 % limit, and on-bin tones repeat every frame, so the tone bench sees only a fixed linear error. Rule: the settle bench presets each operand to one full scale, tracks the opposite full scale for the planned time at ss and counts that error in error_pct, and sizing bounds the tracking time in the same way.
-     - Not built yet (steps 3 and 4). Pending rows dft4:spec:settling* and diasc:cli:size.
+     - Partly built. The sampler's tracking bench presets each copy to the opposite full scale, and the first sizing bounds the tracking error from its table. Step 5: the settle bench. Pending rows dft4:spec:settling* and diasc:cli:size.
+
+Review of the noise method
+--------------------------
+
+After the share cell landed, the plan changed in two places: output noise is measured event by event from equilibrium integrals, because the kit's noise model reads a closed switch low (P1), and the dft4 benches come before the search. A review of that change found the cases below (CR for change review).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 45 40
+
+   * - No.
+     - Severity
+     - Fix
+     - Covered by
+   * - CR1
+     - serious
+     - The weights of an event are w = C_F^T g, the frozen charges expressed in node voltages through the capacitance matrix of the netlist under test at that corner and operating point, times their gains to the output. Every node in those rows is driven, the bottom-plate nets and the switch terminals among them, so the bottom-plate nets must keep their names through extraction.
+     - Partly covered. ``diasc/events.py`` measures the capacitance matrix of the sampler cell from AC runs of the release_noise bench and drives every node of C_F^T g. ``diasc check sampler`` holds both release events to kT g^T K g at tt, ss and ff. Step 5: every event of dft4 on its schematic. Step 7: the labelled bottom-plate nets on the extracted netlist.
+   * - CR2
+     - serious
+     - Each event's integral must lie within 2 % of kT g^T K g from the capacitance matrix alone, and a 1200-sample trnoise transient of the sampler cell must agree with its two release events within 15 %. A deliberate test bug that drives only the frozen nodes must fail the first check.
+     - Covered on the sampler cell. ``diasc check sampler`` runs both comparisons at tt, ss and ff (doc/cell_checks.rst). The fault entry frozen_weights plants the bug in a copy, and tests/test_release_noise.py then fails at the 2 % check.
+   * - CR3
+     - moderate
+     - Each event is integrated from 300 times below its lowest pole to 300 times above its highest, or the 1/f^2 tail is added in closed form, and any bias path on a floating node has its corner at least three decades below the start of the sweep.
+     - Covered on the sampler cell. The band starts 300 times below the lowest pole of the state before the event and stops 3 times above its highest, where the 1/f^2 tail is added in closed form, because the kit's diffusion resistances leave the impedance flat far above the poles. ``diasc/events.py`` refuses a floating pole less than three decades under the start.
+   * - CR4
+     - moderate
+     - The project's review table cites the eight steps of the revised order.
+     - Covered by this table.
 
 Findings while building
 -----------------------

@@ -1,12 +1,11 @@
 import os
-import stat
 import subprocess
 import sys
 from types import SimpleNamespace
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, fake_signoff
 from diasc import cellcheck, check
 from diasc.netlist import NetlistError, read_cell
 
@@ -154,30 +153,6 @@ def test_unequal_share_residual_by_hand():
 
 
 # runs that give no figures
-
-FAKE = """\
-#!{python}
-import sys
-from pathlib import Path
-args = sys.argv[1:]
-out = Path(args[args.index("--out") + 1])
-bench, corner = args[2], args[args.index("--corner") + 1]
-log = out / "spec" / bench / corner / "run.log"
-log.parent.mkdir(parents=True, exist_ok=True)
-content = {content!r}
-if content is None:
-    sys.exit(0)
-log.write_text(content)
-"""
-
-
-def fake_signoff(tmp_path, content):
-    script = tmp_path / "bin" / "signoff"
-    script.parent.mkdir(exist_ok=True)
-    script.write_text(FAKE.format(python=sys.executable, content=content))
-    script.chmod(script.stat().st_mode | stat.S_IXUSR)
-    return str(script.parent) + os.pathsep + os.environ["PATH"]
-
 
 @pytest.mark.parametrize("content, message", [
     (None, "no simulation log"),

@@ -1,0 +1,244 @@
+"""Write diasc/tables/sampler.txt from the sampler, tracking and sampler_energy benches (make sampler-table).
+
+Every bench runs through `signoff sim` on the schematic of the sampler cell,
+so that models, corners and seeds are sign-off's, at most four at a time. The
+benches hold no random source, so a run repeats exactly. Every size and the
+timing are passed to the decks, and their own defaults play no part.
+"""
+
+import math
+import os
+import shutil
+import sys
+import time
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+
+from diasc.figures import FigureError, read_figures
+from diasc.netlist import NetlistError, read_cell
+from diasc.sampler import FIGURES, SIZES, TABLE, TRACKING_FIGURES, SamplerTableError, load_sampler_table
+from diasc.sim import run_bench_runs
+
+ROOT = Path(__file__).resolve().parents[1]
+CONFIG = "signoff/dft4.toml"
+NETLIST = ROOT / "build" / "netlist" / "sampler.spice"
+RUNS = ROOT / "build" / "sampler_table"
+COMMAND = "make sampler-table (python3 -m diasc.sampler_table)"
+
+JOBS = 4
+
+CORNERS = ("tt", "ss", "ff")
+VCM = (0.5, 0.7, 0.9)
+VFS = (0.1, 0.2, 0.3)
+WIDTHS = (1.0, 2.0, 4.0, 8.0)
+PFET_RATIO = 2.0
+
+TRACK = 5e-9
+PERIOD = 10e-9
+FIXED = {"cw": 6.9, "cl": 6.9, "ls": 0.15, "wdn": 0.42, "wdp": 0.84, "ld": 0.15, "wb": 4.0, "lb": 0.15}
+SAMPLES = 100
+CYCLES = 47
+
+# the known load of the energy deck, which must read C V^2 to this fraction in every run
+LOAD = 100e-15
+LOAD_TOLERANCE = 0.01
+
+
+class TableBuildError(Exception):
+    """A run or result that can't go into the table."""
+
+
+def corner_supplies():
+    path = ROOT / "signoff" / "dft4.limits.toml"
+    try:
+        return {entry["name"]: float(entry["vdd"]) for entry in tomllib.loads(path.read_text())["corner"]}
+    except (OSError, KeyError, TypeError, ValueError, tomllib.TOMLDecodeError) as error:
+        raise TableBuildError(f"{path}: the corners can't be read: {error}") from None
+
+
+def sizes(width):
+    return {**FIXED, "wsn": width, "wsp": PFET_RATIO * width}
+
+
+def plan():
+    """[(bench, corner, point, parameters)], point being (vcm, vfs, width), vfs None for the energy bench."""
+    runs = []
+    for corner in CORNERS:
+        for vcm in VCM:
+            for width in WIDTHS:
+                for vfs in VFS:
+                    common = {**sizes(width), "vcm": vcm, "vfs": vfs, "track": TRACK}
+                    runs.append(("sampler", corner, (vcm, vfs, width),
+                                 {**common, "period": PERIOD, "samples": SAMPLES, "cycles": CYCLES}))
+                    runs.append(("tracking", corner, (vcm, vfs, width), common))
+                runs.append(("sampler_energy", corner, (vcm, None, width),
+                             {**sizes(width), "vcm": vcm, "track": TRACK, "period": PERIOD, "cload": LOAD}))
+    # the long sampler runs go first, so the short ones fill the end
+    return sorted(runs, key=lambda run: run[0] != "sampler")
+
+
+def folder(bench, corner, point):
+    vcm, vfs, width = point
+    name = f"{corner}_vcm{vcm:g}" + (f"_vfs{vfs:g}" if vfs is not None else "") + f"_w{width:g}"
+    return RUNS / bench / name
+
+
+def run(job, supplies):
+    bench, corner, point, at = job
+    out = folder(bench, corner, point)
+    if out.exists():
+        shutil.rmtree(out)
+    names = {"sampler": ["samples"], "tracking": list(TRACKING_FIGURES),
+             "sampler_energy": ["energy_vdd_fj", "energy_smp_fj", "energy_bot_fj", "energy_fj", "load_fj"]}[bench]
+    try:
+        (name, figures), = run_bench_runs(ROOT, CONFIG, bench, corner, names, out, at=at)
+        post = out / "spec" / bench / name / "post.log"
+        if bench == "sampler":
+            figures.update(read_figures(post, ["sndr_db", "spur_dbc", "tone_cycles"]))
+            if round(figures["samples"]) != SAMPLES or round(figures["tone_cycles"]) != CYCLES:
+                raise TableBuildError(f"{post}: {figures['samples']:g} samples of {figures['tone_cycles']:g} "
+                                      f"cycles, expected {SAMPLES} of {CYCLES}")
+        elif bench == "tracking":
+            figures.update(read_figures(post, ["track_error_pct"]))
+            figures["direction"] = _direction(post)
+        else:
+            check_load(figures["load_fj"], supplies[corner], out)
+    except FigureError as error:
+        raise TableBuildError(f"{bench} at {corner}, {point}: {error}") from None
+    return job, figures
+
+
+def check_load(load_fj, vdd, where):
+    """Hold the energy that the deck reads on its known load to C V^2."""
+    expected = LOAD * vdd ** 2 * 1e15
+    if not abs(load_fj - expected) <= LOAD_TOLERANCE * expected:
+        raise TableBuildError(f"{where}: the load reads {load_fj:.4g} fJ, C V^2 is {expected:.4g} fJ")
+
+
+def _direction(post):
+    for line in post.read_text().splitlines():
+        if line.startswith("worse direction: "):
+            return line.split(": ", 1)[1].strip()
+    raise TableBuildError(f"{post}: no line names the worse direction")
+
+
+def collect(results):
+    """{(corner, vcm, vfs, width): {figure: value}} from the run results."""
+    rows = {}
+    for (bench, corner, (vcm, vfs, width), _), figures in results:
+        if bench == "sampler_energy":
+            for each in VFS:
+                rows.setdefault((corner, vcm, each, width), {})["energy_fj"] = figures["energy_fj"]
+        elif bench == "sampler":
+            row = rows.setdefault((corner, vcm, vfs, width), {})
+            row["sndr_db"], row["spur_dbc"] = figures["sndr_db"], figures["spur_dbc"]
+        else:
+            row = rows.setdefault((corner, vcm, vfs, width), {})
+            row["track_error_pct"], row["direction"] = figures["track_error_pct"], figures["direction"]
+    return rows
+
+
+def write_table(path, rows, runs, seconds):
+    fixed = " ".join(f"{key}={FIXED[key]:g}" for key in SIZES)
+    lines = [
+        f"# generated by {COMMAND}, do not edit by hand",
+        "# benches sampler, tracking and sampler_energy of signoff/dft4.toml through signoff sim on the",
+        "# schematic of the sampler cell, with the corners of signoff/dft4.limits.toml",
+        f"# sndr_db and spur_dbc: a pseudo-differential pair on a -1 dBFS tone of {CYCLES} cycles over "
+        f"{SAMPLES} samples",
+        f"# ({CYCLES / (SAMPLES * PERIOD) / 1e6:g} MHz), the worse of the two copies",
+        "# sndr_db above about 80 dB is held down by the bench's tolerances, which limit it near 88 dB",
+        "# track_error_pct: % of V_FS left after tracking from the opposite full scale, read as bot",
+        "# starts to fall, the worse direction and copy; below about 1e-6 % it is the simulator's resolution",
+        "# energy_fj: one cell for one sample at a DC input of V_CM, the same for every V_FS",
+        "# width is the sampling nfet's in um, the pfet is pfet_ratio times wider",
+        f"# {runs} runs, {JOBS} at a time, took {seconds:.0f} s",
+        f"track {TRACK:g}",
+        f"period {PERIOD:g}",
+        f"sizes {fixed}",
+        f"pfet_ratio {PFET_RATIO:g}",
+        f"tone samples={SAMPLES} cycles={CYCLES}",
+        "corners " + " ".join(CORNERS),
+        "vcm " + " ".join(f"{value:g}" for value in VCM),
+        "vfs " + " ".join(f"{value:g}" for value in VFS),
+        "width " + " ".join(f"{value:g}" for value in WIDTHS),
+        "columns corner vcm vfs width " + " ".join(FIGURES),
+    ]
+    for corner in CORNERS:
+        for vcm in VCM:
+            for vfs in VFS:
+                for width in WIDTHS:
+                    row = rows[corner, vcm, vfs, width]
+                    lines.append(f"{corner} {vcm:g} {vfs:g} {width:g} {row['sndr_db']:.2f} {row['spur_dbc']:.2f} "
+                                 f"{row['track_error_pct']:.4g} {row['energy_fj']:.4g}")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def check_written(path, rows):
+    """Read the new table back through the reader and hold every grid point to the runs."""
+    try:
+        table = load_sampler_table(path)
+    except SamplerTableError as error:
+        raise TableBuildError(f"the reader refuses the new table: {error}") from None
+    for (corner, vcm, vfs, width), row in rows.items():
+        try:
+            found = table.figures(corner, vcm, vfs, width, track=TRACK, sizes=sizes(width))
+        except SamplerTableError as error:
+            raise TableBuildError(f"the reader refuses a point of the new table: {error}") from None
+        for figure in FIGURES:
+            if not math.isclose(found[figure], row[figure], rel_tol=1e-3, abs_tol=0.006):
+                raise TableBuildError(f"{path}: {figure} at {corner} {vcm:g} {vfs:g} {width:g} reads back "
+                                      f"{found[figure]:.6g}, the run gave {row[figure]:.6g}")
+
+
+def main():
+    start = time.monotonic()
+    try:
+        if not NETLIST.is_file():
+            raise TableBuildError(f"{NETLIST}: no such netlist; run make netlists")
+        read_cell(NETLIST, "sampler", parameters=sizes(WIDTHS[0]))
+        supplies = corner_supplies()
+        missing = [corner for corner in CORNERS if corner not in supplies]
+        if missing:
+            raise TableBuildError(f"signoff/dft4.limits.toml: no corner {', '.join(missing)}")
+
+        jobs = plan()
+        print(f"{len(jobs)} runs, {JOBS} at a time", flush=True)
+        results, failures = [], []
+        with ThreadPoolExecutor(max_workers=JOBS) as pool:
+            futures = [pool.submit(run, job, supplies) for job in jobs]
+            for future in futures:
+                try:
+                    results.append(future.result())
+                except TableBuildError as error:
+                    failures.append(str(error))
+        if failures:
+            raise TableBuildError(f"{len(failures)} runs failed, the first: {failures[0]}")
+
+        rows = collect(results)
+        seconds = time.monotonic() - start
+        fresh = TABLE.with_name(TABLE.name + ".new")
+        try:
+            write_table(fresh, rows, len(jobs), seconds)
+            check_written(fresh, rows)
+        except BaseException:
+            fresh.unlink(missing_ok=True)
+            raise
+        os.replace(fresh, TABLE)
+    except (TableBuildError, SamplerTableError, NetlistError, OSError) as error:
+        print(f"sampler_table: {error}", file=sys.stderr)
+        return 1
+
+    down = sum(1 for row in rows.values() if row["direction"] == "down")
+    worst = min(rows.items(), key=lambda item: item[1]["sndr_db"])
+    print(f"tracking: the down direction is the worse in {down} of {len(rows)} rows")
+    print(f"least SNDR {worst[1]['sndr_db']:.2f} dB at {worst[0][0]}, V_CM {worst[0][1]:g} V, "
+          f"V_FS {worst[0][2]:g} V, width {worst[0][3]:g} um")
+    print(f"wrote {TABLE.relative_to(ROOT)} in {seconds:.0f} s")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
