@@ -1,5 +1,6 @@
 import math
 
+import numpy
 import pytest
 
 from diasc import budget
@@ -128,3 +129,33 @@ def test_room_ignores_stretch_rows_but_not_a_miss():
     assert budget._meets_with_room([stretch])
     assert not budget._meets_with_room([stretch, missed])
     assert not budget._meets_with_room([missed, stretch])
+
+
+def test_mismatch_against_first_order_sensitivities(block):
+    # second computation: the error after the fitted gain is linear in each
+    # capacitor's small error, so its mean power is the sum of sigma^2 times
+    # each capacitor's own error power
+    corner = block.corner("tt")
+    graph, capacitances = budget.corner_capacitances(block, 6.9, 6.9, corner)
+    sigma = budget.MIM_MISMATCH / math.sqrt(6.9 * 6.9) / math.sqrt(2)
+    points = graph.samples
+    worst = 0.0
+    for index in budget.TONE_BINS:
+        tones = [numpy.exp(1j * (2 * math.pi * index * numpy.arange(points) / points + math.radians(degrees)))
+                 for degrees in budget.START_PHASES_DEGREES]
+        ideal = numpy.array([[numpy.fft.fft(tone)[index] / points if row == index else 0 for row in range(points)]
+                             for tone in tones])
+
+        def error(values):
+            outputs = numpy.array([graph.widely_linear(values).apply(tone) for tone in tones])
+            gain = numpy.vdot(ideal.ravel(), outputs.ravel()) / numpy.vdot(ideal.ravel(), ideal.ravel())
+            return outputs - gain * ideal
+
+        step = 1e-6
+        total = 0.0
+        for name, value in capacitances.items():
+            nudged = dict(capacitances, **{name: value * (1 + step)})
+            total += sigma ** 2 * numpy.sum(numpy.abs(error(nudged) / step) ** 2)
+        worst = max(worst, total / numpy.sum(numpy.abs(ideal) ** 2))
+    # 200 draws leave the mean about 10 % uncertain
+    assert budget.mismatch_error_ratio(block, 6.9, 6.9, corner) == pytest.approx(worst, rel=0.2)
