@@ -18,6 +18,7 @@ from diasc import check, events, feedthrough, noise, settling
 from diasc.figures import FigureError
 from diasc.kit import mim_capacitance
 from diasc.netlist import NFET, NetlistError, read_cell
+from diasc.sizing import copy_lengths
 from diasc.sim import run_bench_runs
 from diasc.switch_tables import SwitchTableError, load_switch_table
 
@@ -395,7 +396,7 @@ class SamplerCell(Cell):
 
     def __init__(self, root, name, corner, settings):
         sizes, self.frequencies = sampler_parameters(root)
-        super().__init__(root, name, corner, settings, sizes)
+        super().__init__(root, name, corner, settings, copy_lengths(sizes))
         self.sizes = sizes
         self.lock = threading.Lock()
         self.events = None

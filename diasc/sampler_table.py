@@ -18,6 +18,7 @@ from pathlib import Path
 
 from diasc.figures import FigureError, read_figures
 from diasc.netlist import NetlistError, read_cell
+from diasc.sizing import copy_lengths
 from diasc.sampler import FIGURES, SIZES, TABLE, TRACKING_FIGURES, SamplerTableError, load_sampler_table
 from diasc.sim import run_bench_runs
 
@@ -198,7 +199,7 @@ def main():
     try:
         if not NETLIST.is_file():
             raise TableBuildError(f"{NETLIST}: no such netlist; run make netlists")
-        read_cell(NETLIST, "sampler", parameters=sizes(WIDTHS[0]))
+        read_cell(NETLIST, "sampler", parameters=copy_lengths(sizes(WIDTHS[0])))
         supplies = corner_supplies()
         missing = [corner for corner in CORNERS if corner not in supplies]
         if missing:

@@ -33,11 +33,15 @@ class Sizing:
         return mim_capacitance(self.unit_width, self.unit_length, passives)
 
     def sampler_parameters(self):
-        """Parameters of the sampler cell's instance, as its symbol names them."""
+        """Sizes of the sampler as its benches and its table name them, one unit length for both copies."""
         sampling, bottom, driver = (self.switches[name] for name in ("sampling", "bottom", "driver"))
         return {"cw": self.unit_width, "cl": self.unit_length, "wsn": sampling["wn"], "wsp": sampling["wp"],
                 "ls": sampling["l"], "wdn": driver["wn"], "wdp": driver["wp"], "ld": driver["l"],
                 "wb": bottom["w"], "lb": bottom["l"]}
+
+    def sampler_instance(self):
+        """Parameters of a sampler instance, as its symbol names them."""
+        return copy_lengths(self.sampler_parameters())
 
     def phases(self, periods, sample_period, banks=4):
         """Rising and falling edge times in s of every phase pin over one frame, edge middles.
@@ -106,6 +110,14 @@ def load_sizing(path, block=None):
         fail(path, "timing_ns", f"a mapping of {', '.join(TIMING)} in ns", timing)
     times = {key: _positive(path, f"timing_ns.{key}", timing[key]) for key in TIMING}
     return Sizing(path, data["block"], width, length, vcm, vfs, checked, times)
+
+
+def copy_lengths(sizes):
+    """Bench sizes of the sampler with the unit length cl given to each copy (cla, clb), as the cell takes them."""
+    found = {key: value for key, value in sizes.items() if key != "cl"}
+    if "cl" in sizes:
+        found["cla"] = found["clb"] = sizes["cl"]
+    return found
 
 
 def frame_fits(sizing, periods, sample_period, banks=4):

@@ -329,7 +329,7 @@ def test_swapped_matrix_entries_fail(tmp_path):
 
 def test_a_net_that_the_bench_does_not_drive_fails(tmp_path):
     netlist = (ROOT / "build" / "netlist" / "sampler.spice").read_text()
-    spare = netlist.replace(".ends", "XC5 a spare sky130_fd_pr__cap_mim_m3_1 W='cw' L='cl' MF=1 m=1\n.ends")
+    spare = netlist.replace(".ends", "XC5 a spare sky130_fd_pr__cap_mim_m3_1 W='cw' L='cla' MF=1 m=1\n.ends")
     (tmp_path / "build" / "netlist").mkdir(parents=True)
     (tmp_path / "build" / "netlist" / "sampler.spice").write_text(spare)
     (tmp_path / "blocks").symlink_to(ROOT / "blocks")

@@ -7,6 +7,7 @@ import pytest
 from conftest import ROOT
 from diasc import cellcheck, sampler_table
 from diasc.netlist import read_cell
+from diasc.sizing import copy_lengths
 from diasc.sampler import (LEAST_SAMPLES, Linearity, SamplerError, SamplerTableError, copy_capacitance,
                            gate_charges, linearity, load_sampler_table, main, predicted_tracking, read_samples,
                            sampler_figures, tracking_figures, worse_direction, worst_linearity)
@@ -345,7 +346,7 @@ def _model(table, corner, vcm, vfs, width):
     """Tracking errors (up, down) in % of V_FS from the switch tables."""
     vdd, passives, switches = _corner(corner)
     cell = read_cell(ROOT / "build" / "netlist" / "sampler.spice", "sampler",
-                     parameters=sampler_table.sizes(width))
+                     parameters=copy_lengths(sampler_table.sizes(width)))
     capacitance = copy_capacitance(cell, "a", passives)
     # the copies track from the middle of the smp rising edge to the reading
     return predicted_tracking(switches, vdd, width, 2 * width, table.sizes["wb"], capacitance, vcm, vfs,

@@ -129,7 +129,7 @@ def test_committed_sizing_matches_the_sampler_cell():
     symbol = Path("blocks/dft4/xschem/sampler.sym").read_text()
     template = next(line for line in symbol.splitlines() if line.startswith("template="))
     defaults = dict(word.split("=") for word in template.split('"')[1].split()[1:])
-    assert {key: float(value) for key, value in defaults.items()} == sizing.sampler_parameters()
+    assert {key: float(value) for key, value in defaults.items()} == sizing.sampler_instance()
 
 
 @pytest.mark.parametrize("deck", ["sampler", "tracking", "sampler_energy", "release_noise", "sampler_trnoise"])

@@ -42,10 +42,10 @@ sampler release events, each switch state held static
 vdd vdd 0 {vdd}
 vin in 0 {vcm}
 
-xtrack in vdd vdd track_a track_b vdd 0 sampler cw={cw} cl={cl} wsn={wsn} wsp={wsp} ls={ls} wdn={wdn} wdp={wdp} ld={ld} wb={wb} lb={lb}
-xbetween in vdd 0 between_a between_b vdd 0 sampler cw={cw} cl={cl} wsn={wsn} wsp={wsp} ls={ls} wdn={wdn} wdp={wdp} ld={ld} wb={wb} lb={lb}
-xopen in 0 0 open_a open_b vdd 0 sampler cw={cw} cl={cl} wsn={wsn} wsp={wsp} ls={ls} wdn={wdn} wdp={wdp} ld={ld} wb={wb} lb={lb}
-xhold in 0 vdd hold_a hold_b vdd 0 sampler cw={cw} cl={cl} wsn={wsn} wsp={wsp} ls={ls} wdn={wdn} wdp={wdp} ld={ld} wb={wb} lb={lb}
+xtrack in vdd vdd track_a track_b vdd 0 sampler cw={cw} cla={cl} clb={cl} wsn={wsn} wsp={wsp} ls={ls} wdn={wdn} wdp={wdp} ld={ld} wb={wb} lb={lb}
+xbetween in vdd 0 between_a between_b vdd 0 sampler cw={cw} cla={cl} clb={cl} wsn={wsn} wsp={wsp} ls={ls} wdn={wdn} wdp={wdp} ld={ld} wb={wb} lb={lb}
+xopen in 0 0 open_a open_b vdd 0 sampler cw={cw} cla={cl} clb={cl} wsn={wsn} wsp={wsp} ls={ls} wdn={wdn} wdp={wdp} ld={ld} wb={wb} lb={lb}
+xhold in 0 vdd hold_a hold_b vdd 0 sampler cw={cw} cla={cl} clb={cl} wsn={wsn} wsp={wsp} ls={ls} wdn={wdn} wdp={wdp} ld={ld} wb={wb} lb={lb}
 
 * top-level names for the inner nets, so that every node is driven and read alike
 vtrack_bottom xtrack.bottom track_bottom 0

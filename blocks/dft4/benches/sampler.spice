@@ -45,9 +45,9 @@ vperiod period_v 0 {period}
 vwarmup warmup_v 0 {warmup}
 vsamples samples_v 0 {samples}
 
-xp inp smp bot ap bp vdd 0 sampler cw={cw} cl={cl} wsn={wsn} wsp={wsp} ls={ls} wdn={wdn} wdp={wdp}
+xp inp smp bot ap bp vdd 0 sampler cw={cw} cla={cl} clb={cl} wsn={wsn} wsp={wsp} ls={ls} wdn={wdn} wdp={wdp}
 + ld={ld} wb={wb} lb={lb}
-xn inn smp bot an bn vdd 0 sampler cw={cw} cl={cl} wsn={wsn} wsp={wsp} ls={ls} wdn={wdn} wdp={wdp}
+xn inn smp bot an bn vdd 0 sampler cw={cw} cla={cl} clb={cl} wsn={wsn} wsp={wsp} ls={ls} wdn={wdn} wdp={wdp}
 + ld={ld} wb={wb} lb={lb}
 
 * these tolerances hold SNDR to 0.1 dB up to about 60 dB and limit it near 88 dB,

@@ -38,7 +38,7 @@ vtrack track_v 0 {track}
 vperiod period_v 0 {period}
 vwarmup warmup_v 0 {warmup}
 
-xdut in smp bot a b vdd 0 sampler cw={cw} cl={cl} wsn={wsn} wsp={wsp} ls={ls} wdn={wdn} wdp={wdp}
+xdut in smp bot a b vdd 0 sampler cw={cw} cla={cl} clb={cl} wsn={wsn} wsp={wsp} ls={ls} wdn={wdn} wdp={wdp}
 + ld={ld} wb={wb} lb={lb}
 
 .option reltol=1e-5 abstol=1e-13 vntol=1e-8

@@ -31,7 +31,7 @@ vbot bot 0 pulse({vdd} 0 {hold/2 + track} 100p 100p 400p {period})
 vhold timing 0 {hold}
 vperiod span 0 {period}
 
-xdut in smp bot a b vdd 0 sampler cw={cw} cl={cl} wsn={wsn} wsp={wsp} ls={ls} wdn={wdn} wdp={wdp} ld={ld} wb={wb} lb={lb}
+xdut in smp bot a b vdd 0 sampler cw={cw} cla={cl} clb={cl} wsn={wsn} wsp={wsp} ls={ls} wdn={wdn} wdp={wdp} ld={ld} wb={wb} lb={lb}
 .ic v(a)={vcm} v(b)={vcm}
 
 * Gaussian samples held for one hold, which repeat under signoff's seed,
@@ -50,12 +50,12 @@ vnoise_bottom noise_bottom 0 dc 0 trrandom(2 {hold} 0 {sqrt(bottom_density/(2*ho
 * so it moves the mean and not the spread.
 breplica_a input_a 0 v = v(in) + v(noise_a)
 vheld_a held_a in 0
-xreplica_a input_a smp bot held_a in vdd 0 sampler cw={cw} cl={cl} wsn={wsn} wsp={wsp} ls={ls} wdn={wdn} wdp={wdp} ld={ld} wb={wb} lb={lb}
+xreplica_a input_a smp bot held_a in vdd 0 sampler cw={cw} cla={cl} clb={cl} wsn={wsn} wsp={wsp} ls={ls} wdn={wdn} wdp={wdp} ld={ld} wb={wb} lb={lb}
 bcopy_a in a i = i(vheld_a)
 
 breplica_b input_b 0 v = v(in) + v(noise_b)
 vheld_b held_b in 0
-xreplica_b input_b smp bot in held_b vdd 0 sampler cw={cw} cl={cl} wsn={wsn} wsp={wsp} ls={ls} wdn={wdn} wdp={wdp} ld={ld} wb={wb} lb={lb}
+xreplica_b input_b smp bot in held_b vdd 0 sampler cw={cw} cla={cl} clb={cl} wsn={wsn} wsp={wsp} ls={ls} wdn={wdn} wdp={wdp} ld={ld} wb={wb} lb={lb}
 bcopy_b in b i = i(vheld_b)
 
 * The bottom-plate noise is copied only while smp is high. In the hold the

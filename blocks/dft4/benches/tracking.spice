@@ -31,9 +31,9 @@ vbot bot 0 pulse({vdd} 0 {track} 100p 100p 0.4n 1u)
 vtrack track_v 0 {track}
 vscale scale_v 0 {vfs}
 
-xup up smp bot aup bup vdd 0 sampler cw={cw} cl={cl} wsn={wsn} wsp={wsp} ls={ls} wdn={wdn} wdp={wdp}
+xup up smp bot aup bup vdd 0 sampler cw={cw} cla={cl} clb={cl} wsn={wsn} wsp={wsp} ls={ls} wdn={wdn} wdp={wdp}
 + ld={ld} wb={wb} lb={lb}
-xdown down smp bot adown bdown vdd 0 sampler cw={cw} cl={cl} wsn={wsn} wsp={wsp} ls={ls} wdn={wdn} wdp={wdp}
+xdown down smp bot adown bdown vdd 0 sampler cw={cw} cla={cl} clb={cl} wsn={wsn} wsp={wsp} ls={ls} wdn={wdn} wdp={wdp}
 + ld={ld} wb={wb} lb={lb}
 
 .ic v(aup)={vcm - vfs / 2} v(bup)={vcm - vfs / 2} v(adown)={vcm + vfs / 2} v(bdown)={vcm + vfs / 2}

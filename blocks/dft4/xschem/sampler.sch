@@ -2,28 +2,28 @@ v {xschem version=3.4.5 file_version=1.2
 }
 G {}
 K {type=subcircuit
-format="@name @pinlist @symname cw=@cw cl=@cl wsn=@wsn wsp=@wsp ls=@ls wdn=@wdn wdp=@wdp ld=@ld wb=@wb lb=@lb"
-template="name=x1 cw=6.9 cl=6.9 wsn=2 wsp=4 ls=0.15 wdn=0.42 wdp=0.84 ld=0.15 wb=4 lb=0.15"
+format="@name @pinlist @symname cw=@cw cla=@cla clb=@clb wsn=@wsn wsp=@wsp ls=@ls wdn=@wdn wdp=@wdp ld=@ld wb=@wb lb=@lb"
+template="name=x1 cw=6.9 cla=6.9 clb=6.9 wsn=2 wsp=4 ls=0.15 wdn=0.42 wdp=0.84 ld=0.15 wb=4 lb=0.15"
 }
 V {}
 S {}
 E {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -300 0 0 {name=C1 model=cap_mim_m3_1 W="'cw'" L="'cl'" MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -300 0 0 {name=C1 model=cap_mim_m3_1 W="'cw'" L="'cla'" MF=1 spiceprefix=X}
 N 0 -330 0 -350 {lab=a}
 C {devices/lab_pin.sym} 0 -350 0 0 {name=l1 lab=a}
 N 0 -270 0 -250 {lab=bottom}
 C {devices/lab_pin.sym} 0 -250 0 0 {name=l2 lab=bottom}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 80 -300 0 0 {name=C2 model=cap_mim_m3_1 W="'cw'" L="'cl'" MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 80 -300 0 0 {name=C2 model=cap_mim_m3_1 W="'cw'" L="'cla'" MF=1 spiceprefix=X}
 N 80 -330 80 -350 {lab=a}
 C {devices/lab_pin.sym} 80 -350 0 0 {name=l3 lab=a}
 N 80 -270 80 -250 {lab=bottom}
 C {devices/lab_pin.sym} 80 -250 0 0 {name=l4 lab=bottom}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 240 -300 0 0 {name=C3 model=cap_mim_m3_1 W="'cw'" L="'cl'" MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 240 -300 0 0 {name=C3 model=cap_mim_m3_1 W="'cw'" L="'clb'" MF=1 spiceprefix=X}
 N 240 -330 240 -350 {lab=b}
 C {devices/lab_pin.sym} 240 -350 0 0 {name=l5 lab=b}
 N 240 -270 240 -250 {lab=bottom}
 C {devices/lab_pin.sym} 240 -250 0 0 {name=l6 lab=bottom}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 320 -300 0 0 {name=C4 model=cap_mim_m3_1 W="'cw'" L="'cl'" MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 320 -300 0 0 {name=C4 model=cap_mim_m3_1 W="'cw'" L="'clb'" MF=1 spiceprefix=X}
 N 320 -330 320 -350 {lab=b}
 C {devices/lab_pin.sym} 320 -350 0 0 {name=l7 lab=b}
 N 320 -270 320 -250 {lab=bottom}
