@@ -113,7 +113,11 @@ def mismatch_draws(block, unit_width, unit_length, corner, draws, seed=MISMATCH_
 
 @functools.lru_cache(maxsize=None)
 def mismatch_error_ratio(block, unit_width, unit_length, corner, draws=MISMATCH_DRAWS):
-    """Mean error power over signal power of the worst tone bin, one complex gain fitted per bin."""
+    """Error power over signal power of the worst tone bin as Eq. 6.22 takes it, one complex gain fitted per bin.
+
+    Eq. 6.22 sets the signal summed over the bins against the error averaged
+    over them, so the error of all N outputs counts once divided by N.
+    """
     graph, samples = mismatch_draws(block, unit_width, unit_length, corner, draws)
     points = graph.samples
     worst = 0.0
@@ -132,7 +136,7 @@ def mismatch_error_ratio(block, unit_width, unit_length, corner, draws=MISMATCH_
             outputs, ideals = numpy.array(outputs), numpy.array(ideals)
             gain = numpy.vdot(ideals.ravel(), outputs.ravel()) / numpy.vdot(ideals.ravel(), ideals.ravel())
             error = outputs - gain * ideals
-            total += float(numpy.sum(numpy.abs(error) ** 2) / numpy.sum(numpy.abs(gain * ideals) ** 2))
+            total += float(numpy.sum(numpy.abs(error) ** 2) / points / numpy.sum(numpy.abs(gain * ideals) ** 2))
         worst = max(worst, total / len(samples))
     return worst
 

@@ -46,7 +46,7 @@ The rules are applied in this order:
 1. C_u is the least square unit on a 0.01 um grid whose nodes hold the noise row with 8 % of room in rms at every corner, taken with nominal passives so that the room does not rest on the high passives of ss. The flow graph gives 4 kT/C_node per bin for one copy, and at 373.15 K the node must be at least 198.6 fF.
 2. The processing phases take what the frame leaves after the four sampling instants, three gaps, read-out and the tracking time of bank 0.
 3. For each V_CM and V_FS of the sampler table, the processing gates are the narrowest that leave 20 % of the settling row free in phi1 and phi2 at ss, by the iterative-exponential model with R(V) from the switch tables.
-4. Among the points of the sampler table (V_CM, V_FS and sampling width) that meet every row with room (3 dB of SNDR and spur, 20 % of settling and 10 % of energy), the least estimated area is chosen, then the most SNDR at the worst corner. Eleven points qualified.
+4. Among the points of the sampler table (V_CM, V_FS and sampling width) that meet every row with room (3 dB of SNDR and spur, 20 % of settling and 10 % of energy), the least estimated area is chosen, then the most SNDR at the worst corner. Eleven points qualified. The SNDR follows Eq. 6.22 of the reference thesis, which sets the signal against the error averaged over the four outputs. The capacitor mismatch term, whose error spreads over all four outputs, is therefore divided by four, the noise term is the noise of one bin, and the sampler and settling terms are taken whole, which leaves them on the safe side.
 
 The sampler table is read, never extrapolated, so a unit, tracking time or fixed size other than the table's own is an error until ``make sampler-table`` is run for it.
 
@@ -71,12 +71,12 @@ Predicted figures
      - met
    * - sndr
      - tt
-     - 55.48 dB
+     - 55.62 dB
      - >= 40
      - met
    * - sndr_stretch
      - tt
-     - 55.48 dB
+     - 55.62 dB
      - >= 46
      - met
    * - spur
@@ -111,12 +111,12 @@ Predicted figures
      - met
    * - sndr
      - ss
-     - 51.03 dB
+     - 51.08 dB
      - >= 40
      - met
    * - sndr_stretch
      - ss
-     - 51.03 dB
+     - 51.08 dB
      - >= 46
      - met
    * - spur
@@ -156,12 +156,12 @@ Predicted figures
      - met
    * - sndr
      - ff
-     - 56.04 dB
+     - 56.2 dB
      - >= 40
      - met
    * - sndr_stretch
      - ff
-     - 56.04 dB
+     - 56.2 dB
      - >= 46
      - met
    * - spur
@@ -200,15 +200,15 @@ The terms of each row, with their share of the row's budget, are printed by the 
                                                         sample events                                         143.9   16.9%
                                                         phi1 events                                           143.9   16.9%
                                                         phi2 events                                           203.5   33.8%
-   sndr          tt            55.48      >= 40  met    (dB)
+   sndr          tt            55.62      >= 40  met    (dB)
                                                         sampler distortion                                    69.71    0.1%
                                                         noise                                                 55.84    2.6%
-                                                        capacitor mismatch                                    69.26    0.1%
+                                                        capacitor mismatch                                    75.28    0.0%
                                                         processing settling                                   293.3    0.0%
-   sndr_stretch  tt            55.48      >= 46  met    (dB)
+   sndr_stretch  tt            55.62      >= 46  met    (dB)
                                                         sampler distortion                                    69.71    0.4%
                                                         noise                                                 55.84   10.4%
-                                                        capacitor mismatch                                    69.26    0.5%
+                                                        capacitor mismatch                                    75.28    0.1%
                                                         processing settling                                   293.3    0.0%
    spur          tt           -69.81     <= -36  met    (dBc)
                                                         sampler spur, off-bin tone                           -69.81    0.0%
@@ -229,15 +229,15 @@ The terms of each row, with their share of the row's budget, are printed by the 
                                                         sample events                                         150.4   18.5%
                                                         phi1 events                                           150.4   18.5%
                                                         phi2 events                                           212.7   36.9%
-   sndr          ss            51.03      >= 40  met    (dB)
+   sndr          ss            51.08      >= 40  met    (dB)
                                                         sampler distortion                                    53.08    4.9%
                                                         noise                                                 55.45    2.8%
-                                                        capacitor mismatch                                    69.26    0.1%
+                                                        capacitor mismatch                                    75.28    0.0%
                                                         processing settling                                   110.5    0.0%
-   sndr_stretch  ss            51.03      >= 46  met    (dB)
+   sndr_stretch  ss            51.08      >= 46  met    (dB)
                                                         sampler distortion                                    53.08   19.6%
                                                         noise                                                 55.45   11.3%
-                                                        capacitor mismatch                                    69.26    0.5%
+                                                        capacitor mismatch                                    75.28    0.1%
                                                         processing settling                                   110.5    0.0%
    spur          ss           -53.08     <= -36  met    (dBc)
                                                         sampler spur, off-bin tone                           -53.08    2.0%
@@ -262,15 +262,15 @@ The terms of each row, with their share of the row's budget, are printed by the 
                                                         sample events                                         136.7   15.3%
                                                         phi1 events                                           136.7   15.3%
                                                         phi2 events                                           193.4   30.5%
-   sndr          ff            56.04      >= 40  met    (dB)
+   sndr          ff             56.2      >= 40  met    (dB)
                                                         sampler distortion                                    78.44    0.0%
                                                         noise                                                 56.28    2.4%
-                                                        capacitor mismatch                                    69.26    0.1%
+                                                        capacitor mismatch                                    75.28    0.0%
                                                         processing settling                                   302.1    0.0%
-   sndr_stretch  ff            56.04      >= 46  met    (dB)
+   sndr_stretch  ff             56.2      >= 46  met    (dB)
                                                         sampler distortion                                    78.44    0.1%
                                                         noise                                                 56.28    9.4%
-                                                        capacitor mismatch                                    69.26    0.5%
+                                                        capacitor mismatch                                    75.28    0.1%
                                                         processing settling                                   302.1    0.0%
    spur          ff           -86.23     <= -36  met    (dBc)
                                                         sampler spur, off-bin tone                           -86.23    0.0%

@@ -156,6 +156,6 @@ def test_mismatch_against_first_order_sensitivities(block):
         for name, value in capacitances.items():
             nudged = dict(capacitances, **{name: value * (1 + step)})
             total += sigma ** 2 * numpy.sum(numpy.abs(error(nudged) / step) ** 2)
-        worst = max(worst, total / numpy.sum(numpy.abs(ideal) ** 2))
+        worst = max(worst, total / points / numpy.sum(numpy.abs(ideal) ** 2))
     # 200 draws leave the mean about 10 % uncertain
     assert budget.mismatch_error_ratio(block, 6.9, 6.9, corner) == pytest.approx(worst, rel=0.2)
