@@ -1,4 +1,8 @@
 SHELL := /bin/bash
+# a netlist that xschem wrote before it failed must not count as up to date
+.DELETE_ON_ERROR:
+# the benches run two at a time, and a BLAS thread per core besides them slows both
+export OPENBLAS_NUM_THREADS ?= 1
 PYTHON ?= python3
 ifndef PDK_ROOT
 $(error PDK_ROOT must point at the folder that holds sky130A)
@@ -7,7 +11,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 BLOCK := blocks/dft4
 
-.PHONY: dft4 test install netlists layouts pytest check signoff sizing sampler-table clean
+.PHONY: dft4 test install netlists layouts pytest check signoff sizing sampler-table dft4-schematic tone-bench clean
 
 dft4: install netlists layouts signoff
 
@@ -17,17 +21,22 @@ install:
 	@diasc --version >/dev/null 2>&1 && $(PYTHON) -c 'import pytest, yaml, klayout.db, numpy, scipy' 2>/dev/null \
 	    || $(PYTHON) -m pip install -q -e '.[test]'
 
-# xschem wants a writable ~/.xschem, which a fresh HOME lacks
+# xschem wants a writable ~/.xschem, which a fresh HOME lacks. The block's own folder joins the
+# library path, so that dft4 finds the symbols of its cells.
 build/netlist/%.spice: $(BLOCK)/xschem/%.sch $(BLOCK)/xschem/%.sym
 	@mkdir -p $(HOME)/.xschem build/netlist
 	@rm -f $@
-	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1' -o build/netlist $<
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	    --tcl 'set top_is_subckt 1; append XSCHEM_LIBRARY_PATH :$(CURDIR)/$(BLOCK)/xschem' -o build/netlist $<
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* in $@"; rm -f $@; exit 1; }
 	@# xschem leaves the parameters of the top schematic off its .subckt line, so they come from the symbol
 	@params=$$(sed -n 's/^template="name=[^ ]* *\(.*\)"$$/\1/p' $(word 2,$^)); \
 	    if [ -n "$$params" ]; then sed -i "s/^\.subckt $* .*/& $$params/" $@; fi
 
-netlists: $(patsubst %,build/netlist/%.spice,share2 share2u sharemul sampler)
+netlists: $(patsubst %,build/netlist/%.spice,share2 share2u sharemul sampler tgate dft4)
+
+# dft4 netlists its sampler and tgate cells from their own schematics
+build/netlist/dft4.spice: $(patsubst %,$(BLOCK)/xschem/%,sampler.sch sampler.sym tgate.sch tgate.sym)
 
 # magic exits 0 even when its script fails, so only a fresh file counts
 build/share2/devices.gds: $(BLOCK)/mag/share2_devices.tcl $(BLOCK)/share2.yaml
@@ -42,9 +51,17 @@ build/gds/share2.gds: $(BLOCK)/layout/share2.py build/share2/devices.gds $(BLOCK
 
 layouts: build/gds/share2.gds
 
+# the dft4 schematic and symbol from the flow graph and the sizing, both committed
+dft4-schematic:
+	$(PYTHON) -m diasc.schematic $(BLOCK)/dft4.yaml
+
 # the first sizing from the budgets, committed as blocks/dft4/sizing.yaml
 sizing:
 	$(PYTHON) -m diasc.budget $(BLOCK)/dft4.yaml
+
+# the tone bench deck from the sizing and the dft4 symbol, committed as $(BLOCK)/benches/tone.spice
+tone-bench:
+	$(PYTHON) -m diasc.tone deck
 
 # the sampler characterisation table, committed as diasc/tables/sampler.txt; not part of make test
 sampler-table: netlists
@@ -59,6 +76,7 @@ check: netlists
 	time diasc check sharemul -j 2
 	time diasc check share2 -j 2
 	time diasc check sampler -j 2
+	time $(PYTHON) -m diasc.dft4_noise check --corner tt --bin 1 -j 2
 
 signoff: netlists layouts
 	time signoff run signoff/dft4.toml

@@ -38,6 +38,14 @@ BAND_FACTOR = 300.0
 # of the highest pole's own variance.
 TAIL_FACTOR = 3.0
 
+# A network of many nets has poles that the event's weights hardly reach,
+# such as the inverter outputs of dft4's processing switches near 70 GHz, and
+# a sweep to three times those reads the diffusion resistances' flat
+# impedance (1.6 % high on a dft4 top-plate release at tt). The weighted band
+# therefore sets aside the highest modes whose shares of kT g^T K g add up to
+# no more than this.
+NEGLECTED_SHARE = 1e-3
+
 # a bias path on a floating node passes about 2 f_bias / (pi f_start) of that
 # node's free variance into the band, 0.06 % at three decades
 BIAS_DECADES = 3.0
@@ -75,11 +83,9 @@ class Network:
         capacitance = numpy.abs(numpy.diag(self.capacitance))
         # a conductance counts as open where its time constant with the smaller
         # of the two node capacitances exceeds FLOATING_TIME_CONSTANT
-        def conducts(conductance, *indices):
-            return abs(conductance) * FLOATING_TIME_CONSTANT > min(capacitance[list(indices)])
-
         symmetric = (self.conductance + self.conductance.T) / 2
-        to_source = symmetric.sum(axis=1)
+        joined = numpy.abs(symmetric) * FLOATING_TIME_CONSTANT > numpy.minimum.outer(capacitance, capacitance)
+        to_source = numpy.abs(symmetric.sum(axis=1)) * FLOATING_TIME_CONSTANT > capacitance
         parent = list(range(size))
 
         def root(node):
@@ -88,11 +94,9 @@ class Network:
                 node = parent[node]
             return node
 
-        for first in range(size):
-            for second in range(first + 1, size):
-                if conducts(symmetric[first, second], first, second):
-                    parent[root(first)] = root(second)
-        grounded = {root(node) for node in range(size) if conducts(to_source[node], node)}
+        for first, second in zip(*numpy.nonzero(numpy.triu(joined, 1))):
+            parent[root(int(first))] = root(int(second))
+        grounded = {root(node) for node in range(size) if to_source[node]}
         groups = {}
         for node in range(size):
             groups.setdefault(root(node), []).append(self.nodes[node])
@@ -208,12 +212,35 @@ class Event:
         """w = C_F^T g over the nodes of the state before the event."""
         return dict(zip(self.before.nodes, (self.rows @ self.before.capacitance).T @ self.gain))
 
-    def band(self):
+    def modes(self):
+        """(pole in Hz, share of the variance in V^2) of every mode of the state before the event, lowest first.
+
+        The modes are those of the symmetric parts of C and G, and the shares
+        of all of them add up to kT w^T C^-1 w, the floating groups' included.
+        """
+        capacitance = (self.before.capacitance + self.before.capacitance.T) / 2
+        conductance = (self.before.conductance + self.before.conductance.T) / 2
+        try:
+            lower = numpy.linalg.cholesky(capacitance)
+        except numpy.linalg.LinAlgError:
+            raise EventError(f"event {self.number}: the capacitance matrix of state {self.before.state} is not "
+                             f"positive definite") from None
+        inverse = numpy.linalg.inv(lower)
+        rates, vectors = numpy.linalg.eigh(inverse @ conductance @ inverse.T)
+        shapes = inverse.T @ vectors
+        weights = numpy.array([self.weights[node] for node in self.before.nodes])
+        shares = BOLTZMANN * self.kelvin * (shapes.T @ weights) ** 2
+        order = numpy.argsort(numpy.abs(rates))
+        return numpy.abs(rates[order]) / (2 * math.pi), shares[order]
+
+    def band(self, weighted=False):
         """(start, stop) in Hz around the poles of the state before the event, floating groups left out.
 
         A floating group keeps one pole near zero, set by the bench's bias path
         and the leakage of the open switches, and that pole must lie
-        BIAS_DECADES under the start.
+        BIAS_DECADES under the start. Weighted, the stop follows the highest
+        mode left once the highest ones whose shares add up to NEGLECTED_SHARE
+        of the variance are set aside.
         """
         poles = self.before.poles()
         floating = len(self.earlier)
@@ -222,6 +249,15 @@ class Event:
                              f"floating groups")
         start = poles[floating] / BAND_FACTOR
         stop = poles[-1] * TAIL_FACTOR
+        if weighted:
+            frequencies, shares = self.modes()
+            frequencies, shares = frequencies[floating:], shares[floating:]
+            above = numpy.cumsum(shares[::-1])[::-1]
+            kept = [index for index in range(len(shares)) if above[index] > NEGLECTED_SHARE * above[0]]
+            if not kept:
+                raise EventError(f"event {self.number}: its weights reach no mode of state {self.before.state} "
+                                 f"besides the floating groups")
+            stop = frequencies[kept[-1]] * TAIL_FACTOR
         if floating and poles[floating - 1] > start / 10 ** BIAS_DECADES:
             raise EventError(f"event {self.number}: the pole of a floating group, {poles[floating - 1]:.3g} Hz, "
                              f"lies less than {BIAS_DECADES:g} decades under the band's start at {start:.3g} Hz")
@@ -300,3 +336,125 @@ def release_events(states, hold, output, kelvin):
         covariance = conditional_covariance(before.capacitance, rows, indicator(nodes, earlier), kelvin)
         events.append(Event(number, before, frozen, earlier, gains[number], covariance, kelvin))
     return events
+
+
+@dataclass(frozen=True)
+class Opening:
+    """One switch opening of a sequence: the network held as it is just before it and the groups it freezes.
+
+    The frozen groups are those that float after the opening and not before.
+    """
+    name: str
+    before: Network
+    frozen: tuple
+
+
+def readout_gain(hold, readout):
+    """The floating groups of the hold and d out / d Q of each, for out = sum of weight v(node).
+
+    readout maps nodes to weights, so {"p": 1, "n": -1} reads v(p) - v(n).
+    """
+    groups = hold.floating_groups()
+    weights = numpy.zeros(len(groups))
+    for node, weight in readout.items():
+        carrying = [index for index, group in enumerate(groups) if node in group]
+        if not carrying:
+            raise EventError(f"state {hold.state}: the read-out node {node} does not float in the hold, so no "
+                             f"frozen charge reaches it")
+        weights[carrying[0]] += weight
+    if not groups:
+        return groups, weights
+    rows = indicator(hold.nodes, groups)
+    potentials = _inverse(rows @ hold.capacitance @ rows.T, f"the capacitance of the floating groups of {hold.state}")
+    return groups, weights @ potentials
+
+
+def _parts(state, group, held):
+    """The held charges that make up a floating group, as (key, group) entries that cover it exactly."""
+    parts = [entry for entry in held if set(entry[1]) <= set(group)]
+    covered = {node for _, part in parts for node in part}
+    if covered != set(group):
+        raise EventError(f"state {state}: {'+'.join(group)} floats, and no opening froze "
+                         f"{', '.join(sorted(set(group) - covered))} inside it")
+    return parts
+
+
+def sequence_events(openings, hold, readout, kelvin):
+    """The events of a switching sequence and their gains to a read-out of the hold.
+
+    Between two openings a group may be joined to a source again (its charge
+    is then lost) or joined to other floating groups (their charges add), and
+    an opening may split a floating group. Each event is conditioned on the
+    charges of every group that floats just before it, and each frozen charge
+    reaches the read-out directly and through the mean it sets on every later
+    opening.
+    """
+    openings = list(openings)
+    if not openings:
+        raise EventError("a sequence needs at least one opening")
+    nodes = openings[0].before.nodes
+    for state in (*(opening.before for opening in openings), hold):
+        if state.nodes != nodes:
+            raise EventError(f"state {state.state} has nodes {', '.join(state.nodes)}, "
+                             f"state {openings[0].before.state} has {', '.join(nodes)}")
+    if not kelvin > 0:
+        raise EventError(f"temperature must be positive, got {kelvin!r} K")
+
+    # held charges as ((event, position), group), the latest frozen on each node
+    held = []
+    records = []
+    for number, opening in enumerate(openings, 1):
+        before = opening.before
+        floating = before.floating_groups()
+        parts = [_parts(before.state, group, held) for group in floating]
+        held = [entry for found in parts for entry in found]
+        frozen = [tuple(group) for group in opening.frozen]
+        if not frozen:
+            raise EventError(f"event {number} ({opening.name}) freezes no node group: the switch that opens "
+                             f"does not conduct before it")
+        for group in frozen:
+            indicator(nodes, [group])
+            if group in floating:
+                raise EventError(f"event {number} ({opening.name}): group {'+'.join(group)} floats already "
+                                 f"before it")
+            inside = [earlier for earlier in floating if set(earlier) & set(group)]
+            if inside and not set(group) <= set(inside[0]):
+                raise EventError(f"event {number} ({opening.name}): group {'+'.join(group)} takes in part of "
+                                 f"{'+'.join(inside[0])}, which floats before it")
+        new = {node for group in frozen for node in group}
+        split = [part for _, part in held if set(part) & new]
+        for part in split:
+            if not set(part) <= new:
+                raise EventError(f"event {number} ({opening.name}): {'+'.join(part)} is split, and only "
+                                 f"{'+'.join(sorted(set(part) & new))} of it is frozen again")
+        records.append((number, opening, frozen, floating, parts))
+        held = [entry for entry in held if not set(entry[1]) & new]
+        held += [((number, position), group) for position, group in enumerate(frozen)]
+
+    gains = {}
+    hold_groups, hold_gains = readout_gain(hold, readout)
+    for group, gain in zip(hold_groups, hold_gains):
+        for key, _ in _parts(hold.state, group, held):
+            gains[key] = gain
+
+    # back-substitution from the last event
+    found = {}
+    for number, opening, frozen, floating, parts in reversed(records):
+        gain = numpy.array([gains.get((number, position), 0.0) for position in range(len(frozen))])
+        found[number] = gain
+        if not floating:
+            continue
+        before = opening.before
+        mean = conditional_gain(before.capacitance, indicator(nodes, frozen), indicator(nodes, floating))
+        passed = gain @ mean
+        for column, constituents in enumerate(parts):
+            for key, _ in constituents:
+                gains[key] = gains.get(key, 0.0) + passed[column]
+
+    result = []
+    for number, opening, frozen, floating, parts in records:
+        before = opening.before
+        covariance = conditional_covariance(before.capacitance, indicator(nodes, frozen),
+                                            indicator(nodes, floating), kelvin)
+        result.append(Event(number, before, frozen, floating, found[number], covariance, kelvin))
+    return result

@@ -28,19 +28,19 @@ First review
    * - DR1
      - serious
      - Multiplication by -j takes the new real part from the imaginary wires unchanged and the new imaginary part from the real wires crossed (Im+ from Re-, Im- from Re+). A plain exchange of Re and Im would give j conj(b) and send a 90 degree bin-1 tone wholly into X3.
-     - Partly covered. tests/test_flowgraph.py holds the matrix of the dft4 flow graph to numpy's FFT on random complex inputs, and a graph with -j drawn as a plain exchange of Re and Im fails the same comparison. Step 5: the tone bench.
+     - Covered on the schematic. tests/test_flowgraph.py holds the matrix of the dft4 flow graph to numpy's FFT on random complex inputs, and a graph with -j drawn as a plain exchange of Re and Im fails the same comparison. The schematic is generated from that graph, and the static frames of the tone bench hold every output of it, with its sign, to the exact DFT at tt, ss and ff. Step 7: the extracted netlist.
    * - DR2
      - serious
      - Each bottom plate is grounded again once its bank's top-plate switch is open, and stays grounded through phi1, phi2 and read-out, so that a share between banks can move net charge.
-     - Partly covered. The flow graph treats every bottom plate as grounded from the release of its bank to the end of the frame, which is the fix, and the phase timing of the sizing file keeps bot n high outside its release. Step 5: the tone bench at every corner.
+     - Covered on the schematic. The phase timing of the sizing file keeps bot n high outside its release, and the tone bench's static frames and tones meet the exact DFT at tt, ss and ff. Step 7: the extracted netlist.
    * - DR3
      - serious
      - A floating bottom-plate node holds only the two copies of one input wire of one bank, which takes 16 bottom-plate switches. The sampler table is made on that drawn topology.
-     - Partly covered. The sampler cell holds the two copies of one input wire of one bank on their own bottom net, and its benches and characterisation table are made on it. Step 5: the tone bench.
+     - Covered on the schematic. The sampler cell holds the two copies of one input wire of one bank on their own bottom net, its benches and characterisation table are made on it, and dft4 is built from 16 of them. Step 7: the extracted netlist.
    * - DR4
      - serious
      - Each bin is driven at two start phases 45 degrees apart (22.5 and 67.5 degrees), with no zero sample. One complex gain per bin is fitted over both, and the ideal is taken at the real sampling instants. The Monte Carlo deck uses 22.5 degrees, and sampler linearity has its own off-bin bench.
-     - Not yet covered. Step 5: post-script tests with a synthetic third-harmonic sampler and a halved capacitor. Step 7: the halved-capacitor fault on spec:spur.
+     - Covered on the schematic. tests/test_tone.py reads a synthetic third-harmonic sampler at the two phases and a halved capacitor against the flow graph's spur. The mim_halved fault halves s0_qn1, whose sample is not zero at either phase, and spec:spur fails on the schematic. Step 7: the same fault on the layout.
    * - DR5
      - serious
      - One deck loads the models once and runs all its tones, and the Monte Carlo deck runs one phase per tone. The time of every CI step on two cores is measured and kept in the CI time table, with 40 minutes as the target.
@@ -48,7 +48,7 @@ First review
    * - DR6
      - moderate
      - One complex gain is fitted per bin, so a response that differs from bin to bin, such as the sampler's RC lag, is not counted as distortion.
-     - Not yet covered. Step 5: a post-script test with a pure delay, which must read as no error.
+     - Covered. tests/test_tone.py fits one complex gain per bin, and a pure delay of 0.1 ns reads as no error.
    * - DR7
      - moderate
      - The quarter-width butterfly switch fault is decided when the sizing lands. If a quarter of the chosen width cannot be drawn or its error cannot be caught, the fault stays a listed miss with that analysis. Switches are not widened and phases are not shortened to catch it.
@@ -60,7 +60,7 @@ First review
    * - DR9
      - moderate
      - Energy is the supply voltage times the charge drawn from vdd over a frame, plus V_high times the charge each phase source delivers on its rising edges. The integral of v times i would count only part of the gate charge of a source with slow edges.
-     - Not yet covered for dft4. Step 5: an energy post-script test against C V^2 of a known capacitor load.
+     - Covered. The tone bench prices a known 100 fF load through 100 ohm driven like phi1 in every run and prints no energy when it is more than 2 % off C V^2. tests/test_tone.py holds the same arithmetic.
    * - DR10
      - moderate
      - V_FS and the sampling switch width are chosen together, the bottom-plate switches are sized for their own current, and the sizing report gives the energy of every switch class at ff.
@@ -90,7 +90,7 @@ These cases were found by reading the plan and the specification. Both concern b
    * - SR1
      - serious
      - The tone bench fits a free complex gain per bin and reads spurs by magnitude, so an output delivered with the wrong sign or rotation (say -X2, or X0 with Re and Im exchanged) passes every row, and X0 is never driven by an on-bin tone. Rule: a set of static frames with unequal I and Q drives each of X0 to X3, and every output pair is held, with its sign, to the exact DFT without a fitted gain. A disagreement fails the bench.
-     - Not built yet (step 5). Pending row dft4:spec:sndr*.
+     - Built. The tone bench runs static frames with unequal I and Q in which every output is at least 0.2 V_FS and apart from every other, and from itself negated, conjugated or turned by 90 degrees, by 0.3 of its size. Each output is held, with its sign and without a fitted gain, to the exact DFT within 10 %, and a disagreement stops every figure of the bench.
    * - SR2
      - serious
      - Tracking is not an operation of the settle bench, so a bank that re-tracks for too few time constants leaves part of the last transform on its capacitors. Four time constants leave 1.8 % of V_FS against the 0.2 % limit, and on-bin tones repeat every frame, so the tone bench sees only a fixed linear error. Rule: the settle bench presets each operand to one full scale, tracks the opposite full scale for the planned time at ss and counts that error in error_pct, and sizing bounds the tracking time in the same way.

@@ -1,7 +1,7 @@
 T-gate chord resistance at off-grid widths and voltages, against the switch tables
 
 * devices carry the geometry that xschem gives a single-finger device, as in the tables
-.subckt tgate a b g wn=0.42 wp=0.42
+.subckt chord_tgate a b g wn=0.42 wp=0.42
 va a an 0
 vb b bn 0
 xn an g bn 0 sky130_fd_pr__nfet_01v8 w={wn} l=0.15
@@ -31,20 +31,20 @@ vb5 b5 0 1.17
 va6 a6 0 1.52
 vb6 b6 0 1.47
 
-xmin1 a1 b1 g tgate wn=0.42 wp=0.42
-xmin2 a2 b2 g tgate wn=0.42 wp=0.42
-xmin3 a3 b3 g tgate wn=0.42 wp=0.42
-xmin4 a4 b4 g tgate wn=0.42 wp=0.42
-xmin5 a5 b5 g tgate wn=0.42 wp=0.42
-xmin6 a6 b6 g tgate wn=0.42 wp=0.42
+xmin1 a1 b1 g chord_tgate wn=0.42 wp=0.42
+xmin2 a2 b2 g chord_tgate wn=0.42 wp=0.42
+xmin3 a3 b3 g chord_tgate wn=0.42 wp=0.42
+xmin4 a4 b4 g chord_tgate wn=0.42 wp=0.42
+xmin5 a5 b5 g chord_tgate wn=0.42 wp=0.42
+xmin6 a6 b6 g chord_tgate wn=0.42 wp=0.42
 
 * widths between grid points of the tables
-xwide1 a1 b1 g tgate wn=2.3 wp=4.6
-xwide2 a2 b2 g tgate wn=2.3 wp=4.6
-xwide3 a3 b3 g tgate wn=2.3 wp=4.6
-xwide4 a4 b4 g tgate wn=2.3 wp=4.6
-xwide5 a5 b5 g tgate wn=2.3 wp=4.6
-xwide6 a6 b6 g tgate wn=2.3 wp=4.6
+xwide1 a1 b1 g chord_tgate wn=2.3 wp=4.6
+xwide2 a2 b2 g chord_tgate wn=2.3 wp=4.6
+xwide3 a3 b3 g chord_tgate wn=2.3 wp=4.6
+xwide4 a4 b4 g chord_tgate wn=2.3 wp=4.6
+xwide5 a5 b5 g chord_tgate wn=2.3 wp=4.6
+xwide6 a6 b6 g chord_tgate wn=2.3 wp=4.6
 
 .option reltol=1e-6
 

@@ -315,7 +315,7 @@ def test_full_storage_reads_the_same(tmp_path, tables, ss_text):
 def check_points():
     deck = CHECK_DECK.read_text()
     gates = {name: (float(wn), float(wp)) for name, wn, wp in
-             re.findall(r"(?m)^x([a-z]+)1 a1 b1 g tgate wn=(\S+) wp=(\S+)$", deck)}
+             re.findall(r"(?m)^x([a-z]+)1 a1 b1 g chord_tgate wn=(\S+) wp=(\S+)$", deck)}
     pairs = {int(index): float(volts) for index, volts in re.findall(r"(?m)^va(\d+) a\d+ 0 (\S+)$", deck)}
     others = {int(index): float(volts) for index, volts in re.findall(r"(?m)^vb(\d+) b\d+ 0 (\S+)$", deck)}
     assert gates and pairs and pairs.keys() == others.keys(), f"{CHECK_DECK}: gates or terminal pairs not found"
