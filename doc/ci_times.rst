@@ -28,4 +28,23 @@ The times below come from one run of ``.ci/run`` on 2026-12-20 in a clean clone 
      -
      - 1071
 
+Issue 9 adds three steps that the run above did not hold. Their times were taken by hand on 2026-12-20, one ngspice thread each, while other simulations shared the machine, and the closing note of that change gives the time of the whole CI run that holds them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 56 14
+
+   * - Step
+     - What runs
+     - Time (s)
+   * - tone bench at tt, ss and ff
+     - ``signoff sim signoff/dft4.toml tone --corner C --schematic``, eight frames and the event matrices of one frame; sign-off runs it at the three corners for the sndr, spur, noise and energy rows
+     - 129, about 120, about 300
+   * - mim_halved fault
+     - sign-off's faults check plants the halved capacitor and runs the tone bench again at every corner
+     - 327 (faults check alone, four cores)
+   * - event check at tt
+     - ``python3 -m diasc.dft4_noise check --corner tt --bin 1 -j 2`` in ``make check``, the matrix run and the AC integral of each of the ten events
+     - 99 to 173
+
 The generated tables and the first sizing are not made in CI. ``python3 kit/switch_tables.py`` writes the switch tables in 87 s, ``make sampler-table`` writes the sampler table in 431 s with four runs at once, and ``make sizing`` writes the sizing in 65 s (runs of 2026-12-20 on this machine).
