@@ -39,7 +39,7 @@ Issue 9 adds three steps that the run above did not hold. Their times were taken
      - Time (s)
    * - tone bench at tt, ss and ff
      - ``signoff sim signoff/dft4.toml tone --corner C --schematic``, eight frames and the event matrices of one frame; sign-off runs it at the three corners for the sndr, spur, noise and energy rows
-     - 129, about 120, about 300
+     - about 140 each, the three at once
    * - mim_halved fault
      - sign-off's faults check plants the halved capacitor and runs the tone bench again at every corner
      - 327 (faults check alone, four cores)

@@ -56,7 +56,7 @@ The tone bench (``blocks/dft4/benches/tone.spice``, written by ``make tone-bench
 Results on the schematic
 ------------------------
 
-``signoff sim signoff/dft4.toml tone --corner C --schematic -j 1`` on 2026-12-20 printed the figures below on the schematic of this change. The predictions are those of ``python3 -m diasc explain dft4`` for the same sizing (doc/first_sizing.rst). A run took 2 minutes 9 seconds at tt on one core and about 2 minutes at ss, and about 5 minutes at ff, where the event matrices take longer.
+``signoff sim signoff/dft4.toml tone --corner C --schematic -j 1`` on 2026-12-20 printed the figures below on the schematic of this change. The predictions are those of ``python3 -m diasc explain dft4`` for the same sizing (doc/first_sizing.rst). The three corners ran at once, one core each, and each took about 2 minutes 20 seconds.
 
 .. list-table::
    :header-rows: 1
@@ -70,25 +70,25 @@ Results on the schematic
      - ff
      - explain ff
    * - sndr_db (>= 40)
-     - 55.74
+     - 55.73
      - 55.62
      - 52.89
      - 51.08
      - 56.31
      - 56.20
    * - noiseless SNDR, dB
-     - 72.29
+     - 71.86
      -
      - 56.64
      -
      - 80.73
      -
    * - spur_dbc (<= -36)
-     - -88.3
+     - -84.3
      - -69.8 (bound)
      - -86.0
      - -53.1 (bound)
-     - -79.4
+     - -78.0
      - -86.2 (bound)
    * - noise_uv (<= 350)
      - 284.6
@@ -98,21 +98,21 @@ Results on the schematic
      - 270.3
      - 273.4
    * - energy_pj (<= 8)
-     - 1.344
+     - 1.346
      - 1.234
      - 1.060
      - 0.953
-     - 1.627
+     - 1.623
      - 1.488
    * - static_error_pct
      - 0.40
      -
      - 0.07
      -
-     - 0.47
+     - 0.49
      -
 
-Every row is met at every corner on the schematic. The noise reads 1 % under the flow graph's 4 kT/C_node, because the operand nodes carry the switches' own capacitance besides the MiMs. The energy reads 9 to 11 % over the prediction, which prices the gate charge of the switches and drivers from the switch tables and leaves out the drivers' junction charge and crossover current, as the sampler's energy bench found. The fitted gains fall from 0.995 on bin 1 to 0.989 on bin 3 at tt, a sampling lag of about 0.24 ns that the one gain per bin takes up (DR6). The explain column of the spur row is the sampler's off-bin spur, an upper bound, because with 4 points the sampler's odd harmonics fold onto the tone's own bin.
+Every row is met at every corner on the schematic. An earlier run of the same bench without the operating-point guesses on the bottom nets read the same SNDR within 0.05 dB (0.4 dB for the noiseless figure at tt) and the same energy within 0.3 %, and spurs of -88.3 dBc at tt and -79.4 dBc at ff, which shows that spurs below about -80 dBc are the simulator's resolution and not the circuit's. The noise reads 1 % under the flow graph's 4 kT/C_node, because the operand nodes carry the switches' own capacitance besides the MiMs. The energy reads 9 to 11 % over the prediction, which prices the gate charge of the switches and drivers from the switch tables and leaves out the drivers' junction charge and crossover current, as the sampler's energy bench found. The fitted gains fall from 0.995 on bin 1 to 0.989 on bin 3 at tt, a sampling lag of about 0.24 ns that the one gain per bin takes up (DR6). The explain column of the spur row is the sampler's off-bin spur, an upper bound, because with 4 points the sampler's odd harmonics fold onto the tone's own bin.
 
 Halved capacitor
 ----------------
