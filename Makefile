@@ -11,7 +11,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 BLOCK := blocks/dft4
 
-.PHONY: dft4 test install netlists layouts pytest check signoff sizing sampler-table dft4-schematic tone-bench clean
+.PHONY: dft4 test install netlists layouts pytest check signoff sizing sampler-table dft4-schematic tone-bench settle-bench clean
 
 dft4: install netlists layouts signoff
 
@@ -59,9 +59,15 @@ dft4-schematic:
 sizing:
 	$(PYTHON) -m diasc.budget $(BLOCK)/dft4.yaml
 
-# the tone bench deck from the sizing and the dft4 symbol, committed as $(BLOCK)/benches/tone.spice
+# the tone and Monte Carlo decks from the sizing and the dft4 symbol, committed as
+# $(BLOCK)/benches/tone.spice and mc.spice
 tone-bench:
 	$(PYTHON) -m diasc.tone deck
+	$(PYTHON) -m diasc.tone mc-deck
+
+# the settle bench deck from the sizing and the dft4 symbol, committed as $(BLOCK)/benches/settle.spice
+settle-bench:
+	$(PYTHON) -m diasc.settle deck
 
 # the sampler characterisation table, committed as diasc/tables/sampler.txt; not part of make test
 sampler-table: netlists

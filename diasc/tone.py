@@ -1,8 +1,9 @@
 """Tone bench of dft4: its frame plan, its deck and the figures of a run.
 
-`python3 -m diasc.tone deck` writes blocks/dft4/benches/tone.spice from the
-sizing file and the dft4 symbol, and `python3 -m diasc.tone figures` is the
-bench's post script. Voltages are in V, times in s, charges in C.
+`python3 -m diasc.tone deck` writes blocks/dft4/benches/tone.spice and
+`python3 -m diasc.tone mc-deck` writes blocks/dft4/benches/mc.spice, both from
+the sizing file and the dft4 symbol. `figures` and `mc` are the post scripts of
+the two benches. Voltages are in V, times in s, charges in C.
 """
 
 import cmath
@@ -24,8 +25,10 @@ ROOT = Path(__file__).resolve().parents[1]
 SIZING = ROOT / "blocks" / "dft4" / "sizing.yaml"
 SYMBOL = ROOT / "blocks" / "dft4" / "xschem" / "dft4.sym"
 DECK = ROOT / "blocks" / "dft4" / "benches" / "tone.spice"
+MC_DECK = ROOT / "blocks" / "dft4" / "benches" / "mc.spice"
 NETLIST = ROOT / "build" / "netlist" / "dft4.spice"
 COMMAND = "make tone-bench (python3 -m diasc.tone deck)"
+MC_COMMAND = "make tone-bench (python3 -m diasc.tone mc-deck)"
 
 SAMPLE_PERIOD = 10e-9
 PERIODS = 8
@@ -49,6 +52,10 @@ STATIC_SAMPLES = (
 TONE_BINS = (1, 2, 3)
 START_PHASES_DEG = (22.5, 67.5)
 LEVEL_DBFS = -1.0
+
+# the Monte Carlo deck runs one start phase a tone and nothing else, because
+# each of its samples is a whole transient (design review DR5, LR5)
+MC_PHASES_DEG = (22.5,)
 
 # A static output must lie within this share of its own magnitude of the exact
 # DFT, with no fitted gain. Parasitic attenuation and tracking error take a few
@@ -113,9 +120,9 @@ class Frame:
 class Plan:
     """Frames back to back in one transient, with the phase edges of every frame.
 
-    Frame f has its bank-0 instant at origin(f) = track + f * frame, so that
-    the transient starts where bank 0 of frame 0 begins to track. Edge times
-    are middles, relative to the bank-0 instant of a frame.
+    Frame f has its bank-0 instant at origin(f) = lead + track + f * frame, so
+    that the transient starts lead before bank 0 of frame 0 begins to track.
+    Edge times are middles, relative to the bank-0 instant of a frame.
     """
 
     frames: tuple
@@ -124,9 +131,10 @@ class Plan:
     track: float
     edge: float
     read: float
+    lead: float = 0.0
 
     def origin(self, number):
-        return self.track + number * self.frame
+        return self.lead + self.track + number * self.frame
 
     def instants(self, frame):
         """Sampling instants of the four banks, the middles of the bot falling edges."""
@@ -176,7 +184,7 @@ class Plan:
         return windows
 
 
-def tone_plan(sizing):
+def tone_plan(sizing, statics=STATIC_SAMPLES, phases=START_PHASES_DEG):
     """The frames of the tone bench: the static frames, then each tone bin at each start phase."""
     fits, used = frame_fits(sizing, PERIODS, SAMPLE_PERIOD)
     if not fits:
@@ -188,15 +196,20 @@ def tone_plan(sizing):
     amplitude = 10 ** (LEVEL_DBFS / 20)
 
     frames = []
-    for samples in STATIC_SAMPLES:
+    for samples in statics:
         number = len(frames)
         frames.append(Frame(number, track + number * frame, "static", samples=tuple(samples)))
     for index in TONE_BINS:
-        for degrees in START_PHASES_DEG:
+        for degrees in phases:
             number = len(frames)
             frames.append(Frame(number, track + number * frame, "tone", index=index, amplitude=amplitude,
                                 phase=math.radians(degrees)))
     return Plan(tuple(frames), edges, frame, track, sizing.timing["edge"] * 1e-9, read)
+
+
+def mc_plan(sizing):
+    """The frames of the Monte Carlo deck: each tone bin at its one start phase, no static frame."""
+    return tone_plan(sizing, statics=(), phases=MC_PHASES_DEG)
 
 
 # the deck
@@ -213,7 +226,7 @@ def _pulse(plan, pin, high="{vdd}"):
     """A pulse source for a phase pin, at its level of the moment the transient starts."""
     rise, fall = plan.span(pin)
     width = fall - rise
-    start = -plan.track
+    start = -plan.track - plan.lead
     if (start - rise) % plan.frame < width:
         levels, first, hold = f"{high} 0", start + (fall - start) % plan.frame, plan.frame - width - plan.edge
     else:
@@ -277,25 +290,66 @@ def symbol_pins(path=SYMBOL):
         raise ToneError(str(error)) from None
 
 
-def deck_text(plan, sizing, pins, options="reltol=1e-5 abstol=1e-12 vntol=1e-8", step=100e-12, noise=None):
-    """The tone bench deck for a plan, driving dft4 from the pins of its symbol.
-
-    noise is (elements, control lines) of the event matrices, which run after
-    the transient with the tone stopped.
-    """
-    names = operands()
+def check_pins(pins, names):
+    """The dft4 symbol's pins must be exactly those the benches drive and read."""
     wanted = set(names) | {f"in_{wire}" for wire in WIRES} | set(PHASE_PINS) | {"vdd", "vss"}
     if set(pins) != wanted or len(pins) != len(wanted):
         missing = sorted(wanted - set(pins))
         extra = sorted(set(pins) - wanted)
         raise ToneError(f"the dft4 symbol's pins differ from the tone bench's: missing {', '.join(missing) or 'none'}, "
                         f"unexpected {', '.join(extra) or 'none'}")
-    energy = plan.frames[ENERGY_FRAME]
-    windows = plan.charge_windows(energy)
-    first = plan.read_time(plan.frames[0])
+
+
+def phase_lines(plan):
+    return ["* phase pins, 100 ps edges"] + [f"v{pin} {pin} 0 {_pulse(plan, pin)}" for pin in PHASE_PINS]
+
+
+def instance_line(pins):
+    return "xdut " + " ".join("0" if pin == "vss" else pin for pin in pins) + " dft4"
+
+
+def start_lines(names):
+    """.ic of every operand at V_CM, eight to a line."""
+    return [".ic " + " ".join(f"v({name})={{vcm}}" for name in names[start:start + 8])
+            for start in range(0, len(names), 8)]
+
+
+def readout_lines(names):
+    vectors = " ".join(f"v({name})" for name in names + SUPPORT)
+    return [
+        "* one point a frame, at each read time",
+        f"linearize {vectors}",
+        f"wrdata {DATA_FILE} {vectors}",
+    ]
+
+
+def _tran(plan, step):
     # linearize keeps (stop - start) / step + 1.5 points, so the stop lies a
     # little after the last read to keep exactly one point a frame
+    first = plan.read_time(plan.frames[0])
     stop = plan.stop + 1e-9
+    return f"tran {_time(plan.frame)} {_time(stop)} {_time(first)} {_time(step)}"
+
+
+OPTIONS = "reltol=1e-5 abstol=1e-12 vntol=1e-8"
+OPTION_NOTE = [
+    "* at tt and ss these options held every SNDR within 0.1 dB and the energy",
+    "* within 0.3 % of a run at reltol 1e-6 and 20 ps steps, and at ff they read",
+    "* the 84 dB of the circuit as 80 dB. reltol 1e-4 read the worst SNDR at tt",
+    "* 6 dB low and a spur of -63 dBc that is not in the circuit.",
+]
+
+
+def deck_text(plan, sizing, pins, options=OPTIONS, step=100e-12, noise=None):
+    """The tone bench deck for a plan, driving dft4 from the pins of its symbol.
+
+    noise is (elements, control lines) of the event matrices, which run after
+    the transient with the tone stopped.
+    """
+    names = operands()
+    check_pins(pins, names)
+    energy = plan.frames[ENERGY_FRAME]
+    windows = plan.charge_windows(energy)
 
     lines = [
         "dft4 tone bench, static frames and on-bin tones at -1 dBFS in one transient",
@@ -325,37 +379,29 @@ def deck_text(plan, sizing, pins, options="reltol=1e-5 abstol=1e-12 vntol=1e-8",
         "bin_qn in_qn 0 v = {vcm} - {vfs} / 2 * v(im) * v(run)",
         *[f"vidle_{wire} idle_{wire} 0 dc 0" for wire in WIRES],
         "",
-        "* phase pins, 100 ps edges",
-    ]
-    for pin in PHASE_PINS:
-        lines.append(f"v{pin} {pin} 0 {_pulse(plan, pin)}")
-    lines += [
+        *phase_lines(plan),
         "",
         "* known load for the energy method, driven like phi1",
         f"vload load 0 {_pulse(plan, 'phi1')}",
         "rload load loaded {rload}",
         "cload loaded 0 {cload}",
         "",
-        "xdut " + " ".join("0" if pin == "vss" else pin for pin in pins) + " dft4",
+        instance_line(pins),
         "",
+        *start_lines(names),
     ]
-    for start in range(0, len(names), 8):
-        lines.append(".ic " + " ".join(f"v({name})={{vcm}}" for name in names[start:start + 8]))
     if noise is not None:
         lines += [""] + list(noise[0])
     lines += [
         "",
-        "* at tt and ss these options held every SNDR within 0.1 dB and the energy",
-        "* within 0.3 % of a run at reltol 1e-6 and 20 ps steps, and at ff they read",
-        "* the 84 dB of the circuit as 80 dB. reltol 1e-4 read the worst SNDR at tt",
-        "* 6 dB low and a spur of -63 dBc that is not in the circuit.",
+        *OPTION_NOTE,
         f".option {options}",
         "",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"tran {_time(plan.frame)} {_time(stop)} {_time(first)} {_time(step)}",
+        _tran(plan, step),
         "",
         f"* charge delivered by each source over {energy}, which ngspice counts as flowing into it",
     ]
@@ -365,16 +411,60 @@ def deck_text(plan, sizing, pins, options="reltol=1e-5 abstol=1e-12 vntol=1e-8",
     for source in CHARGES:
         lines.append(f"let charge_{source} = -drawn_{source}")
     lines.append("print " + " ".join(f"charge_{source}" for source in CHARGES))
-    vectors = " ".join(f"v({name})" for name in names + SUPPORT)
-    lines += [
-        "",
-        "* one point a frame, at each read time",
-        f"linearize {vectors}",
-        f"wrdata {DATA_FILE} {vectors}",
-    ]
+    lines += ["", *readout_lines(names)]
     if noise is not None:
         lines += ["unset wr_singlescale", "unset wr_vecnames", "", "alter vrun dc = 0"] + list(noise[1])
     lines += [
+        ".endc",
+        "",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def mc_deck_text(plan, sizing, pins, options=OPTIONS, step=100e-12):
+    """The Monte Carlo deck: the tone frames of a plan with the tone bench's timing, sources and options."""
+    names = operands()
+    check_pins(pins, names)
+    if any(frame.kind != "tone" for frame in plan.frames):
+        raise ToneError("the Monte Carlo deck runs tone frames only")
+    lines = [
+        "dft4 Monte Carlo bench, on-bin tones at -1 dBFS in one transient",
+        f"* generated by {MC_COMMAND} from {sizing.path.name} and dft4.sym, do not edit by hand",
+        "",
+        "* one frame for each tone bin at one start phase, with the tone bench's timing,",
+        "* sources and options, and no static frame, energy or event matrix. The",
+        "* operands start at V_CM by .ic, as in the tone bench.",
+        f".param vcm = {_number(sizing.vcm)}",
+        f".param vfs = {_number(sizing.vfs)}",
+        "",
+        "vdd vdd 0 {vdd}",
+        "vvcm vcm_v 0 {vcm}",
+        "vvfs vfs_v 0 {vfs}",
+        "",
+        "* input in units of V_FS, pseudo-differential around V_CM",
+        f"bre re 0 v = {input_expression(plan, 'real')}",
+        f"bim im 0 v = {input_expression(plan, 'imag')}",
+        "bin_ip in_ip 0 v = {vcm} + {vfs} / 2 * v(re)",
+        "bin_in in_in 0 v = {vcm} - {vfs} / 2 * v(re)",
+        "bin_qp in_qp 0 v = {vcm} + {vfs} / 2 * v(im)",
+        "bin_qn in_qn 0 v = {vcm} - {vfs} / 2 * v(im)",
+        "",
+        *phase_lines(plan),
+        "",
+        instance_line(pins),
+        "",
+        *start_lines(names),
+        "",
+        f".option {options}",
+        "",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        _tran(plan, step),
+        "",
+        *readout_lines(names),
         ".endc",
         "",
         ".end",
@@ -394,6 +484,17 @@ def generated_deck(sizing_path=SIZING, symbol=SYMBOL, netlist=NETLIST):
 
 def write_deck(path=DECK, sizing_path=SIZING, symbol=SYMBOL, netlist=NETLIST):
     text = generated_deck(sizing_path, symbol, netlist)
+    Path(path).write_text(text)
+    return text
+
+
+def generated_mc_deck(sizing_path=SIZING, symbol=SYMBOL):
+    sizing = load_sizing(sizing_path, "dft4")
+    return mc_deck_text(mc_plan(sizing), sizing, symbol_pins(symbol))
+
+
+def write_mc_deck(path=MC_DECK, sizing_path=SIZING, symbol=SYMBOL):
+    text = generated_mc_deck(sizing_path, symbol)
     Path(path).write_text(text)
     return text
 
@@ -662,23 +763,48 @@ def run_figures(folder, plan, kelvin=None):
     return figures, notes
 
 
-# signoff's post script
+def mc_figures(folder, plan):
+    """Spur of each tone bin, the worst over its frames and copies, and the worst over the bins."""
+    record = read_record(Path(folder) / DATA_FILE, plan)
+    measured = outputs(record)
+    if any(frame.kind != "tone" for frame in plan.frames):
+        raise ToneError("the Monte Carlo figures take tone frames only")
+    figures = {"frames": len(plan.frames)}
+    for index in TONE_BINS:
+        spurs = [spur_dbc(measured[copy][frame.number], index) for frame in plan.frames if frame.index == index
+                 for copy in COPIES]
+        if not spurs:
+            raise ToneError(f"the plan holds no frame of bin {index}")
+        figures[f"spur_{index}_dbc"] = max(spurs)
+    figures["spur_dbc"] = max(figures[f"spur_{index}_dbc"] for index in TONE_BINS)
+    return figures
+
+
+# signoff's post scripts
+
+def _write(writer, argv):
+    from diasc.dft4_noise import NoiseError
+
+    try:
+        writer(*argv[1:])
+    except (ToneError, DescriptionError, NoiseError, ValueError) as error:
+        print(f"diasc.tone: {error}", file=sys.stderr)
+        return 1
+    return 0
+
 
 def main(argv=None):
-    """`deck [PATH]` writes the deck; `figures [FOLDER]` prints the figures of a run, by default $SIGNOFF_DIR."""
+    """`deck [PATH]` and `mc-deck [PATH]` write the decks; `figures [FOLDER]` and `mc [FOLDER]` print the
+    figures of a run of each, by default in $SIGNOFF_DIR."""
     argv = sys.argv[1:] if argv is None else argv
-    if not argv or argv[0] not in ("deck", "figures") or len(argv) > 2:
-        print("usage: python3 -m diasc.tone deck [PATH] | figures [FOLDER]", file=sys.stderr)
+    if not argv or argv[0] not in ("deck", "mc-deck", "figures", "mc") or len(argv) > 2:
+        print("usage: python3 -m diasc.tone deck [PATH] | mc-deck [PATH] | figures [FOLDER] | mc [FOLDER]",
+              file=sys.stderr)
         return 2
     if argv[0] == "deck":
-        from diasc.dft4_noise import NoiseError
-
-        try:
-            write_deck(argv[1] if len(argv) > 1 else DECK)
-        except (ToneError, DescriptionError, NoiseError, ValueError) as error:
-            print(f"diasc.tone: {error}", file=sys.stderr)
-            return 1
-        return 0
+        return _write(write_deck, argv)
+    if argv[0] == "mc-deck":
+        return _write(write_mc_deck, argv)
 
     folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR")
     if not folder:
@@ -686,9 +812,12 @@ def main(argv=None):
         return 2
     try:
         sizing = load_sizing(SIZING, "dft4")
-        temperature = os.environ.get("SIGNOFF_TEMP")
-        kelvin = float(temperature) + 273.15 if temperature is not None else None
-        figures, notes = run_figures(folder, tone_plan(sizing), kelvin)
+        if argv[0] == "mc":
+            figures, notes = mc_figures(folder, mc_plan(sizing)), []
+        else:
+            temperature = os.environ.get("SIGNOFF_TEMP")
+            kelvin = float(temperature) + 273.15 if temperature is not None else None
+            figures, notes = run_figures(folder, tone_plan(sizing), kelvin)
     except (ToneError, DescriptionError, ValueError) as error:
         print(f"diasc.tone: {error}")
         return 1

@@ -53,21 +53,21 @@ def delayed_sampler(delay):
     return sampler
 
 
-def operand_rows(sampler=exact_sampler, capacitances=None):
+def operand_rows(sampler=exact_sampler, capacitances=None, plan=PLAN):
     """The operand voltages of every frame after phi2, from the flow graph's map."""
     mapping = GRAPH.input_map(capacitances)
     rows = []
-    for frame in PLAN.frames:
+    for frame in plan.frames:
         halves = np.ravel([[x.real / 2, -x.real / 2, x.imag / 2, -x.imag / 2] for x in sampler(frame)])
         rows.append(VCM + mapping[:len(NAMES)] @ halves)
     return np.array(rows)
 
 
-def write_run(folder, rows, charges=None, header=None, times=None):
+def write_run(folder, rows, charges=None, header=None, times=None, plan=PLAN):
     """A run folder as the deck leaves it: the operand file and run.log with the charges."""
     folder.mkdir(parents=True, exist_ok=True)
     columns = header or " ".join(["time"] + [f"v({name})" for name in NAMES + tone.SUPPORT])
-    times = [PLAN.read_time(frame) for frame in PLAN.frames] if times is None else times
+    times = [plan.read_time(frame) for frame in plan.frames] if times is None else times
     lines = [f" {columns}"]
     for time, row in zip(times, rows):
         lines.append(" ".join(f"{value:.12e}" for value in [time, *row, VCM, VFS, VDD]))
@@ -513,3 +513,97 @@ def test_post_without_a_folder_fails(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert tone.main(["figures"]) == 2
     assert "SIGNOFF_DIR" in capsys.readouterr().err
+
+
+# the Monte Carlo deck
+
+MC_PLAN = tone.mc_plan(SIZING)
+
+
+def mc_sampler(frame):
+    return MC_PLAN.sampled(frame, VFS)
+
+
+def test_mc_plan_holds_each_bin_once_at_22_5_degrees():
+    assert [(frame.kind, frame.index) for frame in MC_PLAN.frames] == [("tone", 1), ("tone", 2), ("tone", 3)]
+    assert all(math.degrees(frame.phase) == pytest.approx(22.5) for frame in MC_PLAN.frames)
+    # the same timing as the tone bench
+    assert MC_PLAN.edges == PLAN.edges and MC_PLAN.origin(0) == PLAN.origin(0) and MC_PLAN.read == PLAN.read
+
+
+def test_committed_mc_deck_is_the_generated_one():
+    assert tone.MC_DECK.read_text() == tone.generated_mc_deck(), \
+        f"{tone.MC_DECK} is stale: run {tone.MC_COMMAND}"
+
+
+def test_mc_deck_holds_the_tones_and_nothing_else():
+    text = tone.generated_mc_deck()
+    for absent in ("meas tran", "imatrix", "vrun", "vload", "alter"):
+        assert absent not in text
+    real = next(line for line in text.splitlines() if line.startswith("bre "))
+    assert real.count("cos(") == 3
+    assert text.count("wrdata ") == 1 and tone.OPTIONS in text
+
+
+def test_mc_deck_refuses_static_frames():
+    with pytest.raises(tone.ToneError, match="tone frames only"):
+        tone.mc_deck_text(PLAN, SIZING, tone.symbol_pins())
+
+
+def test_mc_spur_of_a_halved_capacitor_against_the_flow_graph(tmp_path):
+    capacitances = dict(NOMINAL)
+    capacitances[HALVED] = 2 * mim_capacitance(6.9, 3.45)
+    rows = operand_rows(mc_sampler, capacitances, MC_PLAN)
+    figures = tone.mc_figures(write_run(tmp_path / "run", rows, plan=MC_PLAN), MC_PLAN)
+    phase = math.radians(22.5)
+    for index in tone.TONE_BINS:
+        predicted = max(GRAPH.spur_dbc(capacitances, index, phase, copy) for copy in tone.COPIES)
+        # a bin that the halved capacitor leaves clean reads rounding on both sides
+        if predicted < -200:
+            assert figures[f"spur_{index}_dbc"] < -200
+        else:
+            assert figures[f"spur_{index}_dbc"] == pytest.approx(predicted, abs=1e-6)
+    assert figures["spur_dbc"] == max(figures[f"spur_{index}_dbc"] for index in tone.TONE_BINS) > -40
+    assert figures["frames"] == 3
+
+
+@pytest.mark.parametrize("first, second", [(1e-4, 3e-4), (3e-4, 1e-4)])
+def test_mc_worst_bin_in_both_orders(tmp_path, first, second):
+    rows = operand_rows(mc_sampler, None, MC_PLAN)
+    # an offset on a Q+ operand of X2 copy 1 lands off the bin of the tones on bins 1 and 3
+    holder = GRAPH.outputs[(2, 1)].holder
+    column = NAMES.index(holder.im_p)
+    rows[0, column] += first
+    rows[2, column] += second
+    figures = tone.mc_figures(write_run(tmp_path / "run", rows, plan=MC_PLAN), MC_PLAN)
+    assert figures["spur_1_dbc"] == pytest.approx(20 * math.log10(first / AMPLITUDE), abs=1e-6)
+    assert figures["spur_3_dbc"] == pytest.approx(20 * math.log10(second / AMPLITUDE), abs=1e-6)
+    assert figures["spur_dbc"] == pytest.approx(20 * math.log10(max(first, second) / AMPLITUDE), abs=1e-6)
+
+
+@pytest.mark.parametrize("case, message", [("missing", "no such file"), ("empty", "empty"),
+                                           ("rows", "2 rows, expected one for each of the 3"),
+                                           ("word", "not finite")])
+def test_garbled_mc_output_fails_with_a_line(tmp_path, capsys, case, message):
+    folder = write_run(tmp_path / "run", operand_rows(mc_sampler, None, MC_PLAN), plan=MC_PLAN)
+    data = folder / tone.DATA_FILE
+    if case == "missing":
+        data.unlink()
+    elif case == "empty":
+        data.write_text("")
+    elif case == "rows":
+        data.write_text("\n".join(data.read_text().splitlines()[:-1]) + "\n")
+    else:
+        lines = data.read_text().splitlines()
+        lines[1] = lines[1].replace(lines[1].split()[3], "inf", 1)
+        data.write_text("\n".join(lines) + "\n")
+    assert tone.main(["mc", str(folder)]) == 1
+    out = capsys.readouterr().out.strip().splitlines()
+    assert len(out) == 1 and out[0].startswith("diasc.tone: ") and message in out[0]
+
+
+def test_mc_post_prints_the_spurs(tmp_path, capsys):
+    folder = write_run(tmp_path / "run", operand_rows(mc_sampler, None, MC_PLAN), plan=MC_PLAN)
+    assert tone.main(["mc", str(folder)]) == 0
+    out = capsys.readouterr().out
+    assert "frames = 3" in out and "spur_dbc = " in out and "sndr" not in out
