@@ -149,17 +149,29 @@ def mismatch_spurs(block, unit_width, unit_length, corner, samples=MONTE_CARLO_S
     return tuple(max(graph.spur_dbc(one, index, phase) for index in TONE_BINS) for one in drawn)
 
 
+def share_resistance(sizing, corner, table):
+    """R(v_1, v_2) of the loop of a processing share, in ohm.
+
+    The bottom plates stay grounded through phi1 and phi2, so the current of
+    a share returns through the bottom-plate switches of both operands, and
+    their resistance at 0 V adds to the transmission gate's. Left out, it
+    read the settling of dft4's shares 29 to 62 % low at the time the model
+    gave 0.2 % (settle bench, tt, ss and ff).
+    """
+    switch, bottom = sizing.switches["processing"], sizing.switches["bottom"]
+    returning = 2 / float(table.conductance("nfet_01v8", bottom["w"], corner.vdd, 0.0, 0.0, bottom["l"]))
+
+    def resistance(v_1, v_2):
+        return float(table.tgate_resistance(switch["wn"], switch["wp"], corner.vdd, v_1, v_2)) + returning
+    return resistance
+
+
 def processing_settling(sizing, corner, table, phase):
     """Settling error in % of V_FS of a share of full-scale operands of opposite sign."""
-    switch = sizing.switches["processing"]
     duration = (sizing.timing[phase] - sizing.timing["edge"]) * 1e-9
     capacitance = sizing.unit_capacitance(corner.passives) * 2
     high, low = sizing.vcm + sizing.vfs / 2, sizing.vcm - sizing.vfs / 2
-
-    def resistance(v_1, v_2):
-        return float(table.tgate_resistance(switch["wn"], switch["wp"], corner.vdd, v_1, v_2))
-
-    v_a, v_b = settling.iterative_share(high, low, duration, resistance, capacitance)
+    v_a, v_b = settling.iterative_share(high, low, duration, share_resistance(sizing, corner, table), capacitance)
     return settling.settling_error(v_a, v_b, sizing.vfs) * PERCENT
 
 
@@ -210,15 +222,44 @@ def _share(value, budget):
     return value / budget if budget else math.inf
 
 
+def sampled_figure(sizing, sampler, corner, name):
+    """One figure of the sampler table at the sizing's point and a corner."""
+    return sampler.figure(name, corner.name, sizing.vcm, sizing.vfs, sizing.switches["sampling"]["wn"],
+                          track=sizing.timing["track"] * 1e-9, sizes=sizing.sampler_parameters())
+
+
+def sndr_ratios(block, sizing, sampler, corner, variance, table=None):
+    """Each error of the on-bin SNDR as a power ratio to the tone, [(term, ratio)].
+
+    variance is the noise of the worst bin in V^2.
+    """
+    table = table or load_switch_table(corner.name)
+    amplitude = tone_amplitude(sizing.vfs)
+    unit = (sizing.unit_width, sizing.unit_length)
+    ratios = [("sampler distortion", 10 ** (-sampled_figure(sizing, sampler, corner, "sndr_db") / 10)),
+              ("noise", variance / amplitude ** 2),
+              ("capacitor mismatch", mismatch_error_ratio(block, *unit, corner))]
+    phi_errors = [processing_settling(sizing, corner, table, phase) / PERCENT for phase in ("phi1", "phi2")]
+    ratios.append(("processing settling", sum(error ** 2 for error in phi_errors)))
+    return ratios
+
+
+def energy_parts(block, sizing, sampler, corner, table=None):
+    """Energy of one transform in pJ by switch class, [(term, value)]."""
+    table = table or load_switch_table(corner.name)
+    kinds = [switch.kind for switch in block.flow_graph().switches()]
+    sampling = kinds.count("bottom") * sampled_figure(sizing, sampler, corner, "energy_fj") * 1e-3
+    processing = processing_energy(sizing, corner, table, kinds.count("processing")) * 1e12
+    return [("sampling and bottom-plate switches with drivers", sampling),
+            ("processing switches with drivers", processing)]
+
+
 def _corner_rows(block, sizing, sampler, corner):
     table = load_switch_table(corner.name)
-    amplitude = tone_amplitude(sizing.vfs)
-    width = sizing.switches["sampling"]["wn"]
     rows = []
 
     def sampled(name):
-        return sampler.figure(name, corner.name, sizing.vcm, sizing.vfs, width,
-                              track=sizing.timing["track"] * 1e-9, sizes=sizing.sampler_parameters())
+        return sampled_figure(sizing, sampler, corner, name)
 
     # noise
     unit = (sizing.unit_width, sizing.unit_length)
@@ -236,12 +277,8 @@ def _corner_rows(block, sizing, sampler, corner):
     rows.append(Row("noise", corner.name, noise_uv, "uV rms", noise_limit.high, "max", terms))
 
     # sndr
-    sampler_sndr = sampled("sndr_db")
-    ratios = [("sampler distortion", 10 ** (-sampler_sndr / 10)),
-              ("noise", variance / amplitude ** 2),
-              ("capacitor mismatch", mismatch_error_ratio(block, *unit, corner))]
+    ratios = sndr_ratios(block, sizing, sampler, corner, variance, table)
     phi_errors = [processing_settling(sizing, corner, table, phase) / PERCENT for phase in ("phi1", "phi2")]
-    ratios.append(("processing settling", sum(error ** 2 for error in phi_errors)))
     total = sum(ratio for _, ratio in ratios)
     for name in ("sndr", "sndr_stretch"):
         limit = block.limit(name)
@@ -282,13 +319,7 @@ def _corner_rows(block, sizing, sampler, corner):
 
     # energy
     limit = block.limit("energy")
-    graph = block.flow_graph()
-    kinds = [switch.kind for switch in graph.switches()]
-    cells = kinds.count("bottom")
-    sampling = cells * sampled("energy_fj") * 1e-3
-    processing = processing_energy(sizing, corner, table, kinds.count("processing")) * 1e12
-    parts = [("sampling and bottom-plate switches with drivers", sampling),
-             ("processing switches with drivers", processing)]
+    parts = energy_parts(block, sizing, sampler, corner, table)
     rows.append(Row("energy", corner.name, sum(value for _, value in parts), "pJ", limit.high, "max",
                     [Term("energy", term, value, "pJ", _share(value, limit.high)) for term, value in parts]))
 

@@ -53,7 +53,7 @@ The sampler table is read, never extrapolated, so a unit, tracking time or fixed
 Predicted figures
 -----------------
 
-``python3 -m diasc explain dft4`` on the committed sizing and sampler table of this change (2026-12-20) printed the rows below. Every figure is a prediction of the model, and none is a simulation of dft4, whose schematic is the next step. The area is an estimate from the capacitor array in a ring of dummies and a strip for each switch, until the layout exists.
+``python3 -m diasc explain dft4`` on the committed sizing and sampler table (2026-12-20, run again after the processing shares took the resistance of the two bottom-plate switches in their loop) printed the rows below. Every figure is a prediction of the model. The simulated figures of dft4 are in doc/dft4_schematic.rst and doc/dft4_check.rst. The area is an estimate from the capacitor array in a ring of dummies and a strip for each switch, until the layout exists.
 
 .. list-table::
    :header-rows: 1
@@ -204,12 +204,12 @@ The terms of each row, with their share of the row's budget, are printed by the 
                                                         sampler distortion                                    69.71    0.1%
                                                         noise                                                 55.84    2.6%
                                                         capacitor mismatch                                    75.28    0.0%
-                                                        processing settling                                   293.3    0.0%
+                                                        processing settling                                   290.1    0.0%
    sndr_stretch  tt            55.62      >= 46  met    (dB)
                                                         sampler distortion                                    69.71    0.4%
                                                         noise                                                 55.84   10.4%
                                                         capacitor mismatch                                    75.28    0.1%
-                                                        processing settling                                   293.3    0.0%
+                                                        processing settling                                   290.1    0.0%
    spur          tt           -69.81     <= -36  met    (dBc)
                                                         sampler spur, off-bin tone                           -69.81    0.0%
    spur_mc       tt           -61.81     <= -36  met    (dBc)
@@ -233,12 +233,12 @@ The terms of each row, with their share of the row's budget, are printed by the 
                                                         sampler distortion                                    53.08    4.9%
                                                         noise                                                 55.45    2.8%
                                                         capacitor mismatch                                    75.28    0.0%
-                                                        processing settling                                   110.5    0.0%
+                                                        processing settling                                   104.9    0.0%
    sndr_stretch  ss            51.08      >= 46  met    (dB)
                                                         sampler distortion                                    53.08   19.6%
                                                         noise                                                 55.45   11.3%
                                                         capacitor mismatch                                    75.28    0.1%
-                                                        processing settling                                   110.5    0.0%
+                                                        processing settling                                   104.9    0.0%
    spur          ss           -53.08     <= -36  met    (dBc)
                                                         sampler spur, off-bin tone                           -53.08    2.0%
    spur_mc       ss           -52.62     <= -36  met    (dBc)
@@ -247,8 +247,8 @@ The terms of each row, with their share of the row's budget, are printed by the 
                                                         sampler spur, off-bin tone                           -53.08    2.0%
    settling      ss          0.05773     <= 0.2  met    (%)
                                                         tracking from the opposite full scale               0.05773   28.9%
-                                                        phi1 share                                        0.0002111    0.1%
-                                                        phi2 share                                        0.0002111    0.1%
+                                                        phi1 share                                        0.0004007    0.2%
+                                                        phi2 share                                        0.0004007    0.2%
    energy        ss           0.9526       <= 8  met    (pJ)
                                                         sampling and bottom-plate switches with drivers      0.7646    9.6%
                                                         processing switches with drivers                      0.188    2.3%

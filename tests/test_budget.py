@@ -21,12 +21,16 @@ class FakeSampler:
 
 
 class ConstantTable:
-    def __init__(self, resistance=10e3, gate_capacitance=2e-15):
+    def __init__(self, resistance=10e3, gate_capacitance=2e-15, bottom=500.0):
         self.resistance = resistance
         self.gate_capacitance = gate_capacitance
+        self.bottom = bottom
 
     def tgate_resistance(self, wn, wp, vg, va, vb):
         return self.resistance
+
+    def conductance(self, device, width, vg, vs, vd, length=0.15):
+        return 1 / self.bottom
 
     def gate_charge(self, device, width, vg, vch):
         return self.gate_capacitance * vg
@@ -69,12 +73,15 @@ def test_noise_row_against_the_hand_figure(block):
 
 
 def test_processing_settling_against_one_exponential(block):
+    # the share's loop runs through the gate and the two bottom-plate switches
     corner = block.corner("ss")
-    table = ConstantTable(resistance=20e3)
+    table = ConstantTable(resistance=20e3, bottom=1e3)
     node = 2 * 2.23e-15 * (6.9 + 0.245) ** 2
-    tau = 20e3 * node / 2
+    tau = (20e3 + 2 * 1e3) * node / 2
     expected = 0.5 * math.exp(-(16.5 - 0.1) * 1e-9 / tau) * 100
     assert budget.processing_settling(sizing(), corner, table, "phi1") == pytest.approx(expected, rel=1e-3)
+    without = 0.5 * math.exp(-(16.5 - 0.1) * 1e-9 / (20e3 * node / 2)) * 100
+    assert budget.processing_settling(sizing(), corner, table, "phi1") > 1.5 * without
 
 
 def test_processing_energy_against_c_v_squared(block):
