@@ -76,13 +76,13 @@ sampler-table: netlists
 pytest: netlists
 	time $(PYTHON) -m pytest -q -rxX
 
-# the model held to ngspice on the characterisation cells, two benches at once
+# the model held to ngspice on the characterisation cells and on dft4 at tt, two benches at once
 check: netlists
 	time diasc check share2u -j 2
 	time diasc check sharemul -j 2
 	time diasc check share2 -j 2
 	time diasc check sampler -j 2
-	time $(PYTHON) -m diasc.dft4_noise check --corner tt --bin 1 -j 2
+	time diasc check dft4 --corners tt -j 2
 
 signoff: netlists layouts
 	time signoff run signoff/dft4.toml

@@ -45,6 +45,43 @@ FEEDTHROUGH_FLOOR_MV = 0.1
 # switches' own junction capacitance take up
 SETTLING_TOLERANCE = 0.25
 
+# dft4's settle bench reads bank 0 against a reference bank, and the two
+# banks' held values differed by up to 3.4 uV (0.0017 % of full scale) at ff
+# where the model leaves nothing, so an error under 0.005 % of full scale,
+# a fortieth of the settling row, is not told apart from that offset
+SETTLE_FLOOR_PCT = 0.005
+
+# per-bin noise of the flow graph against the event figure of the tone bench,
+# on variance: the graph holds the MiMs alone, while the switches add about
+# 5 fF to each 200 fF node, and a factor of 2 in kT/C must still fail
+BIN_NOISE_TOLERANCE = 0.10
+
+# SNDR of a run without mismatch against the model's sampler, noise and
+# settling terms. The sampler term is the off-bin table figure, which counts
+# every harmonic, while on an on-bin tone of dft4 the odd harmonics fold onto
+# the tone's own bin, where the gain fitted over two phases takes up part of
+# them. 3 dB is a factor of 2 in error power.
+SNDR_TOLERANCE_DB = 3.0
+
+# energy of the tone bench against the gate charge of the switch tables,
+# which leave out the drivers' junction charge and crossover current; the
+# sampler's energy bench read 5.5 to 22 % over the same hand figure
+ENERGY_TOLERANCE = 0.25
+
+# With equal capacitors the flow graph puts nothing off the bin, and with four
+# points every odd harmonic of a sampler that treats I and Q alike folds onto
+# the tone's own bin, so the model predicts no spur. The tone bench resolves
+# errors down to about -80 dB of the signal (its options held SNDR to 0.1 dB
+# against a run at reltol 1e-6 and read 84 dB at ff as 80 dB), and a spur
+# within 10 dB of that is not told apart from the bench.
+SPUR_CEILING_DBC = -70.0
+
+# the Monte Carlo spur of a set of samples against the same figure over the
+# model's groups of as many draws: the kit's MiM mismatch enters the model as
+# 0.47 % over the square root of the area, and 3 dB is a factor of 2 in spur
+# power beyond the model's own spread
+MC_TOLERANCE_DB = 3.0
+
 
 @dataclass(frozen=True)
 class Row:
@@ -77,6 +114,49 @@ class Row:
         verdict = "pass" if self.passed else "FAIL"
         return (f"{self.cell:<9} {self.corner:<3} {self.bench:<17} {self.figure:<36} {self.unit:<5} "
                 f"{self.predicted:>11.4g} {self.simulated:>11.4g}  {self.rule:<14} {verdict}")
+
+
+@dataclass(frozen=True)
+class CeilingRow(Row):
+    """A figure that must not exceed a ceiling in dB; its margin is its power over the ceiling's."""
+
+    @property
+    def deviation(self):
+        return max(0.0, self.simulated - self.predicted)
+
+    @property
+    def passed(self):
+        return self.simulated <= self.predicted
+
+    @property
+    def margin(self):
+        return 10 ** ((self.simulated - self.predicted) / 10)
+
+
+def ceiling_row(cell, bench, run, figure, unit, ceiling, simulated):
+    """A figure in dB held at or under a ceiling."""
+    _finite(figure, ceiling, simulated)
+    return CeilingRow(cell.name, cell.corner, bench, run, figure, unit, ceiling, simulated, 0.0,
+                      f"at most {ceiling:g}")
+
+
+def absolute_row(cell, bench, run, figure, unit, predicted, simulated, allowed, rule):
+    """A figure held within a stated distance of its prediction, such as dB."""
+    _finite(figure, predicted, simulated)
+    if not allowed > 0 or not math.isfinite(allowed):
+        raise ValueError(f"{figure}: the allowed distance must be positive, got {allowed!r}")
+    return Row(cell.name, cell.corner, bench, run, figure, unit, predicted, simulated, allowed, rule)
+
+
+def floored_row(cell, bench, run, figure, unit, predicted, simulated, tolerance, floor):
+    """A figure held within tolerance of its prediction or within a floor, whichever is wider."""
+    _finite(figure, predicted, simulated)
+    if not 0 < tolerance < 1 or not floor > 0:
+        raise ValueError(f"{figure}: tolerance must lie between 0 and 1 and the floor be positive, "
+                         f"got {tolerance!r} and {floor!r}")
+    allowed = max(tolerance * abs(predicted), floor)
+    return Row(cell.name, cell.corner, bench, run, figure, unit, predicted, simulated, allowed,
+               f"{100 * tolerance:.0f} % or {floor:g}")
 
 
 HEADER = (f"{'cell':<9} {'cnr':<3} {'bench':<17} {'figure':<36} {'unit':<5} "

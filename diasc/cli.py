@@ -35,7 +35,7 @@ def _parser():
     for name, summary in COMMANDS.items():
         sub = commands.add_parser(name, help=summary, description=summary)
         if name == "check":
-            sub.add_argument("cell", help="share2, share2u, sharemul or sampler")
+            sub.add_argument("cell", help="dft4, or one of the cells share2, share2u, sharemul and sampler")
             sub.add_argument("--corners", default="tt,ss,ff", help="corners of the locked limits, with commas")
             sub.add_argument("--mc", type=_positive_count, help="this many mismatch samples as well")
             sub.add_argument("--seed", type=int, help="the draw of the mismatch samples")
@@ -54,28 +54,32 @@ def _parser():
 
 
 def check(args):
-    from diasc import cellcheck
+    from diasc import cellcheck, dft4check
     from diasc.check import HEADER, worst
 
-    if args.cell == "dft4":
-        print("diasc check dft4: the dft4 benches are not built yet", file=sys.stderr)
-        return 3
     if args.seed is not None and args.mc is None:
         print("diasc check: --seed draws mismatch samples and needs --mc", file=sys.stderr)
         return 2
     corners = [corner.strip() for corner in args.corners.split(",") if corner.strip()]
     root = Path(args.root)
-    try:
-        runs = cellcheck.plan(root, args.cell, corners)
-    except cellcheck.CheckError as error:
-        print(f"diasc check: {error}", file=sys.stderr)
-        return 2
-
-    rows, failures = cellcheck.execute(root, runs, jobs=args.jobs)
-    sampled = []
-    if args.mc:
-        sampled, more = cellcheck.execute(root, runs, samples=args.mc, seed=args.seed, jobs=args.jobs)
-        failures += more
+    sampled, failures = [], []
+    if args.cell == "dft4":
+        try:
+            dft4check.models(root, corners)
+        except dft4check.CheckError as error:
+            print(f"diasc check: {error}", file=sys.stderr)
+            return 2
+        rows, failures = dft4check.execute(root, corners, samples=args.mc or 0, seed=args.seed, jobs=args.jobs)
+    else:
+        try:
+            runs = cellcheck.plan(root, args.cell, corners)
+        except cellcheck.CheckError as error:
+            print(f"diasc check: {error}", file=sys.stderr)
+            return 2
+        rows, failures = cellcheck.execute(root, runs, jobs=args.jobs)
+        if args.mc:
+            sampled, more = cellcheck.execute(root, runs, samples=args.mc, seed=args.seed, jobs=args.jobs)
+            failures += more
 
     print(HEADER)
     for row in rows:
@@ -97,6 +101,8 @@ def check(args):
               f"where {found.allowed:.3g} is allowed ({found.run})")
     for failure in failures:
         print(f"could not be read: {failure}")
+    if args.cell == "dft4" and not args.mc:
+        print("the Monte Carlo rows were not run: give --mc N")
     print(f"{len(judged)} figures, {len(judged) - len(failed)} pass, {len(failed)} fail, "
           f"{len(failures)} runs could not be read")
     return 0 if not failed and not failures and judged else 1

@@ -1,10 +1,14 @@
 """Bench runs through the sign-off command, so that models, corners and seeds are sign-off's."""
 
+import re
 import shutil
 import subprocess
 from pathlib import Path
 
 from diasc.figures import FigureError, read_figures
+
+# how `signoff sim` names a row whose figure misses its limit
+MISSED = re.compile(r"^row \S+, missed on the schematic: ", re.MULTILINE)
 
 
 def run_bench(root, config, bench, corner, names, schematic=True):
@@ -16,11 +20,13 @@ def run_bench(root, config, bench, corner, names, schematic=True):
 
 
 def run_bench_runs(root, config, bench, corner, names, out, schematic=True, at=None, samples=0, seed=None,
-                   relative=False):
+                   relative=False, missed_rows=False):
     """Run one bench at one corner into its own folder and return [(run, figures)].
 
     at sets deck parameters. With samples, that many mismatch samples run in
     place of the nominal one, and each is returned under its folder's name.
+    With missed_rows, a run whose figures miss a row of the specification is
+    still read: `signoff sim` then exits with 1 and says which row it missed.
     """
     if shutil.which("signoff") is None:
         raise FigureError("the signoff command is not on PATH")
@@ -36,7 +42,8 @@ def run_bench_runs(root, config, bench, corner, names, out, schematic=True, at=N
         if seed is not None:
             command += ["--seed", str(seed)]
     result = subprocess.run(command, cwd=root, capture_output=True, text=True)
-    if result.returncode != 0:
+    missed = missed_rows and result.returncode == 1 and MISSED.search(result.stdout)
+    if result.returncode != 0 and not missed:
         raise FigureError(f"{' '.join(command)} failed ({result.returncode}): "
                           f"{(result.stdout + result.stderr).strip()}")
 

@@ -199,7 +199,6 @@ def diasc(*words):
     (("check", "share2u", "--corners", ","), 2, "corner (none)"),
     (("check", "share2u", "--seed", "7"), 2, "--seed draws mismatch samples and needs --mc"),
     (("check", "share2u", "--mc", "0"), 2, "must be at least 1"),
-    (("check", "dft4"), 3, "the dft4 benches are not built yet"),
 ])
 def test_bad_input_gets_one_line(words, code, message):
     result = diasc(*words)
