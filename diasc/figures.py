@@ -1,4 +1,4 @@
-"""Figures printed by ngspice decks as 'name = value' lines."""
+"""Figures printed by ngspice decks as 'name = value' lines, and the tables that wrdata writes."""
 
 import math
 import re
@@ -50,3 +50,40 @@ def read_figures(log_path, names):
     if missing:
         raise FigureError(f"{path}: no value printed for {', '.join(missing)}")
     return found
+
+
+def read_columns(path, columns, error, bench):
+    """The rows of numbers under a header of columns, as wrdata writes them with wr_vecnames set.
+
+    A missing or empty file, another header, a row of another length, a word
+    that is not a number and a value that is not finite each raise error with
+    the file and the line.
+    """
+    path = Path(path)
+    columns = tuple(columns)
+    if not path.is_file():
+        raise error(f"{path}: no such file; the {bench} bench writes it")
+    try:
+        lines = path.read_text().splitlines()
+    except (OSError, UnicodeDecodeError) as failure:
+        raise error(f"{path}: can't be read: {failure}") from None
+    if not lines or not lines[0].strip():
+        raise error(f"{path}: the file is empty")
+    if tuple(lines[0].split()) != columns:
+        raise error(f"{path}:1: expected the columns {' '.join(columns)}, found {lines[0].strip()[:200]!r}")
+
+    rows = []
+    for number, line in enumerate(lines[1:], 2):
+        words = line.split()
+        if not words:
+            continue
+        if len(words) != len(columns):
+            raise error(f"{path}:{number}: {len(words)} columns, expected {len(columns)}")
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise error(f"{path}:{number}: a value is not a number: {line.strip()[:200]!r}") from None
+        if not all(math.isfinite(value) for value in values):
+            raise error(f"{path}:{number}: a value is not finite: {line.strip()[:200]!r}")
+        rows.append(values)
+    return rows

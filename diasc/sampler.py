@@ -13,7 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from diasc import settling
-from diasc.figures import FigureError, read_figures
+from diasc.figures import FigureError, read_columns, read_figures
 from diasc.kit import mim_capacitance
 
 TABLE = Path(__file__).resolve().parent / "tables" / "sampler.txt"
@@ -68,31 +68,7 @@ class Linearity:
 def read_samples(path):
     """Read the held samples that the sampler bench writes, and check that its tone is coherent."""
     path = Path(path)
-    if not path.is_file():
-        raise SamplerError(f"{path}: no such file; the sampler bench writes it")
-    try:
-        lines = path.read_text().splitlines()
-    except (OSError, UnicodeDecodeError) as error:
-        raise SamplerError(f"{path}: can't be read: {error}") from None
-    if not lines or not lines[0].strip():
-        raise SamplerError(f"{path}: the file is empty")
-    if tuple(lines[0].split()) != SAMPLE_COLUMNS:
-        raise SamplerError(f"{path}:1: expected the columns {' '.join(SAMPLE_COLUMNS)}, found {lines[0].strip()!r}")
-
-    rows = []
-    for number, line in enumerate(lines[1:], 2):
-        words = line.split()
-        if not words:
-            continue
-        if len(words) != len(SAMPLE_COLUMNS):
-            raise SamplerError(f"{path}:{number}: {len(words)} columns, expected {len(SAMPLE_COLUMNS)}")
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            raise SamplerError(f"{path}:{number}: a value is not a number: {line.strip()!r}") from None
-        if not all(math.isfinite(value) for value in values):
-            raise SamplerError(f"{path}:{number}: a value is not finite: {line.strip()!r}")
-        rows.append(values)
+    rows = read_columns(path, SAMPLE_COLUMNS, SamplerError, "sampler")
     if len(rows) < LEAST_SAMPLES:
         raise SamplerError(f"{path}: {len(rows)} samples, expected at least {LEAST_SAMPLES}")
 

@@ -5,7 +5,6 @@ sizing file and the dft4 symbol, and `python3 -m diasc.settle figures` is the
 bench's post script. Voltages are in V, times in s.
 """
 
-import math
 import os
 import sys
 from dataclasses import dataclass
@@ -15,6 +14,7 @@ import numpy as np
 
 from diasc import tone
 from diasc.block import DescriptionError
+from diasc.figures import read_columns
 from diasc.flowgraph import WIRES, Sample, Share, dft4
 from diasc.sizing import frame_fits, load_sizing
 
@@ -357,30 +357,7 @@ def read_waves(path, plan, names=None):
     names = tuple(names or tone.operands())
     wanted = names + INPUTS + SUPPORT
     columns = ("time",) + tuple(f"v({name})" for name in wanted)
-    if not path.is_file():
-        raise SettleError(f"{path}: no such file; the settle bench writes it")
-    try:
-        lines = path.read_text().splitlines()
-    except (OSError, UnicodeDecodeError) as error:
-        raise SettleError(f"{path}: can't be read: {error}") from None
-    if not lines or not lines[0].strip():
-        raise SettleError(f"{path}: the file is empty")
-    if tuple(lines[0].split()) != columns:
-        raise SettleError(f"{path}:1: expected the columns {' '.join(columns)}, found {lines[0].strip()[:200]!r}")
-    rows = []
-    for number, line in enumerate(lines[1:], 2):
-        words = line.split()
-        if not words:
-            continue
-        if len(words) != len(columns):
-            raise SettleError(f"{path}:{number}: {len(words)} columns, expected {len(columns)}")
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            raise SettleError(f"{path}:{number}: a value is not a number: {line.strip()[:200]!r}") from None
-        if not all(math.isfinite(value) for value in values):
-            raise SettleError(f"{path}:{number}: a value is not finite: {line.strip()[:200]!r}")
-        rows.append(values)
+    rows = read_columns(path, columns, SettleError, "settle")
     if len(rows) < 2:
         raise SettleError(f"{path}: {len(rows)} rows, expected a waveform")
     data = np.array(rows)

@@ -16,7 +16,7 @@ from pathlib import Path
 import numpy as np
 
 from diasc.block import DescriptionError
-from diasc.figures import FigureError, read_figures
+from diasc.figures import FigureError, read_columns, read_figures
 from diasc.flowgraph import WIRES, dft4
 from diasc.schematic import SchematicError, read_symbol_pins
 from diasc.sizing import frame_fits, load_sizing
@@ -331,6 +331,12 @@ def _tran(plan, step):
     return f"tran {_time(plan.frame)} {_time(stop)} {_time(first)} {_time(step)}"
 
 
+def control_lines(plan, options, step):
+    """The options, and the control block up to the end of the transient."""
+    return [f".option {options}", "", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+            _tran(plan, step), ""]
+
+
 OPTIONS = "reltol=1e-5 abstol=1e-12 vntol=1e-8"
 OPTION_NOTE = [
     "* at tt and ss these options held every SNDR within 0.1 dB and the energy",
@@ -395,14 +401,7 @@ def deck_text(plan, sizing, pins, options=OPTIONS, step=100e-12, noise=None):
     lines += [
         "",
         *OPTION_NOTE,
-        f".option {options}",
-        "",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        _tran(plan, step),
-        "",
+        *control_lines(plan, options, step),
         f"* charge delivered by each source over {energy}, which ngspice counts as flowing into it",
     ]
     for source in CHARGES:
@@ -456,14 +455,7 @@ def mc_deck_text(plan, sizing, pins, options=OPTIONS, step=100e-12):
         "",
         *start_lines(names),
         "",
-        f".option {options}",
-        "",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        _tran(plan, step),
-        "",
+        *control_lines(plan, options, step),
         *readout_lines(names),
         ".endc",
         "",
@@ -513,36 +505,12 @@ class Record:
     vdd: float
 
 
-def read_record(path, plan, names=None):
+def read_record(path, plan, names=None, bench="tone"):
     """Read the operands that the deck writes, one row a frame, and check the rows against the plan."""
     path = Path(path)
     names = tuple(names or operands())
     columns = ("time",) + tuple(f"v({name})" for name in names + SUPPORT)
-    if not path.is_file():
-        raise ToneError(f"{path}: no such file; the tone bench writes it")
-    try:
-        lines = path.read_text().splitlines()
-    except (OSError, UnicodeDecodeError) as error:
-        raise ToneError(f"{path}: can't be read: {error}") from None
-    if not lines or not lines[0].strip():
-        raise ToneError(f"{path}: the file is empty")
-    if tuple(lines[0].split()) != columns:
-        raise ToneError(f"{path}:1: expected the columns {' '.join(columns)}, found {lines[0].strip()[:200]!r}")
-
-    rows = []
-    for number, line in enumerate(lines[1:], 2):
-        words = line.split()
-        if not words:
-            continue
-        if len(words) != len(columns):
-            raise ToneError(f"{path}:{number}: {len(words)} columns, expected {len(columns)}")
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            raise ToneError(f"{path}:{number}: a value is not a number: {line.strip()[:200]!r}") from None
-        if not all(math.isfinite(value) for value in values):
-            raise ToneError(f"{path}:{number}: a value is not finite: {line.strip()[:200]!r}")
-        rows.append(values)
+    rows = read_columns(path, columns, ToneError, bench)
     if len(rows) != len(plan.frames):
         raise ToneError(f"{path}: {len(rows)} rows, expected one for each of the {len(plan.frames)} frames")
 
@@ -765,7 +733,7 @@ def run_figures(folder, plan, kelvin=None):
 
 def mc_figures(folder, plan):
     """Spur of each tone bin, the worst over its frames and copies, and the worst over the bins."""
-    record = read_record(Path(folder) / DATA_FILE, plan)
+    record = read_record(Path(folder) / DATA_FILE, plan, bench="Monte Carlo")
     measured = outputs(record)
     if any(frame.kind != "tone" for frame in plan.frames):
         raise ToneError("the Monte Carlo figures take tone frames only")
