@@ -18,6 +18,7 @@ from diasc.block import DescriptionError, load_block
 from diasc.figures import FigureError, read_figures
 from diasc.sampler import SamplerTableError, load_sampler_table, predicted_tracking
 from diasc.sim import run_bench_runs
+from diasc.sizing import load_sizing
 from diasc.switch_tables import SwitchTableError, load_switch_table
 
 CELL = "dft4"
@@ -63,8 +64,6 @@ def models(root, corners):
     root = Path(root)
     try:
         block = load_block(root / DESCRIPTION, root)
-        from diasc.sizing import load_sizing
-
         sizing = load_sizing(block.sizing_path, block.name)
         sampler = load_sampler_table()
         known = [corner.name for corner in block.corners]

@@ -44,7 +44,7 @@ First review
    * - DR5
      - serious
      - One deck loads the models once and runs all its tones, and the Monte Carlo deck runs one phase per tone. The time of every CI step on two cores is measured and kept in the CI time table, with 40 minutes as the target.
-     - Partly covered. The CI time table holds the steps that exist today. The dft4 decks arrive in step 5.
+     - Covered for the schematic. The tone deck runs its eight frames and the event matrices in one transient, the Monte Carlo deck holds the three 22.5 degree tone frames and nothing else, and doc/ci_times.rst gives every CI step measured on two cores. Step 7: the extracted netlists.
    * - DR6
      - moderate
      - One complex gain is fitted per bin, so a response that differs from bin to bin, such as the sampler's RC lag, is not counted as distortion.
@@ -52,11 +52,11 @@ First review
    * - DR7
      - moderate
      - The quarter-width butterfly switch fault is decided when the sizing lands. If a quarter of the chosen width cannot be drawn or its error cannot be caught, the fault stays a listed miss with that analysis. Switches are not widened and phases are not shortened to catch it.
-     - Partly covered. ``diasc explain dft4 --term settling`` prints the settling error and margin of every operation for the first sizing, and the sizing file gives every switch width. Step 6 decides the fault. Pending row diasc:fault:switch_quarter.
+     - Tried on the first sizing and not caught. A quarter of the 0.42/0.84 um processing gate is 0.105/0.21 um, under the kit's smallest model bin of 0.42 um, so ngspice finds no model and the planted settle run is void. The model gives 2.4 % of V_FS at ss for a gate of four times the resistance, so it would be caught if it could be drawn. tests/faults/switch_quarter.patch is a fault entry and stays a listed miss. Step 6 decides the fault for good. Pending rows diasc:fault:switch_quarter and dft4:faults:switch_quarter.
    * - DR8
      - moderate
      - The settle bench runs a set of static patterns in which every processing switch sees full-scale operands of opposite sign, and reports the worst operation.
-     - Not yet covered. Step 5: a coverage test that each of the 32 processing switches has its pattern.
+     - Covered on the schematic. The settle bench runs four static full-scale patterns. tests/test_settle.py finds a pattern with opposite full-scale operands for each of the 32 processing switches, and no set of three of the four covers them all. The bench prints no figure when a switch does not find its operands at opposite full scale in its pattern. Step 7: the extracted netlist.
    * - DR9
      - moderate
      - Energy is the supply voltage times the charge drawn from vdd over a frame, plus V_high times the charge each phase source delivers on its rising edges. The integral of v times i would count only part of the gate charge of a source with slow edges.
@@ -94,7 +94,7 @@ These cases were found by reading the plan and the specification. Both concern b
    * - SR2
      - serious
      - Tracking is not an operation of the settle bench, so a bank that re-tracks for too few time constants leaves part of the last transform on its capacitors. Four time constants leave 1.8 % of V_FS against the 0.2 % limit, and on-bin tones repeat every frame, so the tone bench sees only a fixed linear error. Rule: the settle bench presets each operand to one full scale, tracks the opposite full scale for the planned time at ss and counts that error in error_pct, and sizing bounds the tracking time in the same way.
-     - Partly built. The sampler's tracking bench presets each copy to the opposite full scale, and the first sizing bounds the tracking error from its table. Step 5: the settle bench. Pending rows dft4:spec:settling* and diasc:cli:size.
+     - Built on the schematic. The settle bench presets every operand to the opposite full scale of its level in the read-out of the frame before, and bank 0 tracks for the planned 5 ns. Its error, held against a bank that sampled the same level, is one of the operations of error_pct, and at ss it is the worst (0.054 % of V_FS). The first sizing bounds the tracking error from the sampler table. Step 6: the search. Pending row diasc:cli:size.
 
 Review of the noise method
 --------------------------
@@ -112,7 +112,7 @@ After the share cell landed, the plan changed in two places: output noise is mea
    * - CR1
      - serious
      - The weights of an event are w = C_F^T g, the frozen charges expressed in node voltages through the capacitance matrix of the netlist under test at that corner and operating point, times their gains to the output. Every node in those rows is driven, the bottom-plate nets and the switch terminals among them, so the bottom-plate nets must keep their names through extraction.
-     - Partly covered. ``diasc/events.py`` measures the capacitance matrix of the sampler cell from AC runs of the release_noise bench and drives every node of C_F^T g. ``diasc check sampler`` holds both release events to kT g^T K g at tt, ss and ff. Step 5: every event of dft4 on its schematic. Step 7: the labelled bottom-plate nets on the extracted netlist.
+     - Covered on the schematic. ``diasc/events.py`` measures the capacitance matrices from AC runs and drives every node of C_F^T g. ``diasc check sampler`` holds both release events of the sampler to kT g^T K g at tt, ss and ff, and ``diasc check dft4`` holds the ten events of a dft4 frame to it at every corner it is given (doc/dft4_check.rst). Step 7: the labelled bottom-plate nets on the extracted netlist.
    * - CR2
      - serious
      - Each event's integral must lie within 2 % of kT g^T K g from the capacitance matrix alone, and a 1200-sample trnoise transient of the sampler cell must agree with its two release events within 15 %. A deliberate test bug that drives only the frozen nodes must fail the first check.
@@ -141,3 +141,15 @@ Findings while building
      - moderate
      - The kit's transistor models use BSIM4 tnoiMod = 1. At V_DS = 0 its drain noise is 4kT g_ds (1 - theta^2), where theta grows from RNOIB (0.26 for nfet_01v8 and 0.34 for pfet_01v8) with the gate drive, and the part taken out is never restored through the gate of a switch that carries no current. .noise therefore reads a closed switch below the equilibrium noise 4kT Re(Z) that any passive network must show. On share2 at tt the copy difference read 191.5 uV rms from .noise, 213.2 uV rms from the equilibrium integral of the same network and 214.1 uV rms from 2 kT/C_node (C_node = 179.6 fF at 298.15 K). In variance .noise is 20.0 % under the model and 19.3 % under the equilibrium integral, which itself lies 0.8 % under the model. The share2 bench therefore prints both figures. The model is held to the equilibrium figure within 5 %, and the comparison with .noise stays in the tests as an expected failure. The per-phase .noise method of the dft4 noise row reads low by the same cause, so that method must be grounded in the equilibrium integral before the row can be judged.
      - tests/test_share2_noise.py, both comparisons. Figures from ``signoff sim signoff/dft4.toml share2_noise --corner tt --schematic`` on 2026-12-19. Pending row dft4:spec:noise*.
+   * - P2
+     - moderate
+     - In dft4 the bottom plates stay grounded through phi1 and phi2, so the current of a share returns through the bottom-plate switches of both operands. The settling model left them out and read the shares 29 to 62 % slow in error at the time it gave 0.2 % of V_FS. ``budget.share_resistance`` now adds twice the bottom-plate switch's resistance to the gate's.
+     - ``diasc check dft4``, the settle rows at the row's time at tt, ss and ff (doc/dft4_check.rst), and the hand figure of tests/test_budget.py.
+   * - P3
+     - moderate
+     - The Monte Carlo spur of dft4 is set by the threshold mismatch of the sampling gates, not by the capacitors: at tt the 30 samples read a median of -60.3 dBc, the capacitors alone -70.6 dBc and the transistors alone -61.0 dBc (doc/dft4_schematic.rst). The model holds capacitor mismatch only.
+     - A listed miss. The Monte Carlo rows of ``diasc check dft4`` fail by about 10 dB at every corner (doc/dft4_check.rst). The spur_mc row itself is met with 20 dB to spare at tt.
+   * - P4
+     - serious
+     - At ss one of 30 mismatch samples (seed 7) reads a spur of -32.0 dBc, past the -36 dBc row, because a processing gate of the least width with its threshold drawn high leaves its phi1 share 4.7 % of V_FS short. The first sizing leaves about 12 time constants at ss without mismatch. The median of the 30 samples is also 9 dB worse at ss (-50.7 dBc) than at tt (-59.7 dBc). Sign-off holds spur_mc at tt and the settling row without mismatch, so neither sees it.
+     - Open. Step 6 must bound the settling of the processing gates with their threshold mismatch at ss. Written into the reason of pending row dft4:spec:spur*.

@@ -118,3 +118,95 @@ Halved capacitor
 ----------------
 
 ``tests/faults/mim_halved.patch`` draws the Q- operand of bank 0, copy 1 (``s0_qn1``) with MiMs of half the length. At zero phase that operand holds no signal, and at 22.5 and 67.5 degrees it does (DR4). The flow graph predicts -22.5 dBc at the worst tone frame, and a run of the patched schematic at tt measured -22.8 dBc at bin 1, 67.5 degrees. The static frames find X2 17 to 19 % off the exact DFT first, so the bench prints no figure and the spur row fails. The ``[[fault]]`` entry with fails = "spec:spur" makes sign-off plant it and see that row fail.
+
+Settle bench
+------------
+
+The settle bench (``blocks/dft4/benches/settle.spice``, written by ``make settle-bench``) runs four 80 ns frames of static full-scale samples in one transient, with the phase timing of the sizing file and 100 ps edges. Every real part of every sample is at +1 or -1 of V_FS, so each input wire sits at V_CM + V_FS/2 or V_CM - V_FS/2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 40 48
+
+   * - Frame
+     - x0, x1, x2, x3
+     - Shares at opposite full scale
+   * - 0
+     - 1+j, -1-j, 1+j, -1-j
+     - the a1 and b1 shares of phi1, the X0 shares of phi2
+   * - 1
+     - -1-j, -1-j, -1-j, -1-j
+     - the a1 and b1 shares of phi1, the X2 shares of phi2
+   * - 2
+     - 1-j, 1-j, -1+j, -1+j
+     - the a0 and b0 shares of phi1, half of the X1 and X3 shares of phi2
+   * - 3
+     - -1+j, 1-j, 1-j, -1+j
+     - the a0 and b0 shares of phi1, the other half of the X1 and X3 shares
+
+Each of the 32 processing switches finds its two operands at opposite full scale in at least one frame (design review DR8), and no three of the four frames do that for all of them. Every operand is preset to the opposite full scale of the level its bank samples, by an ideal bench switch that closes for 3 ns in the read-out of the frame before and opens 1 ns before tracking begins, so every operand tracks from the opposite full scale (design review SR2). Bank 0 does so for the planned 5 ns, and bank 0 tracks each of its wires up in one frame and down in another. The bench drives and reads only nets of dft4's top level: the inputs, the phase pins and the operands.
+
+The deck writes every operand on a 50 ps grid, and the post script ``python3 -m diasc.settle figures`` reads three operations from it:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Figure
+     - Definition
+   * - track_error_pct
+     - largest shortfall of an operand of bank 0 from its level, read with the bottom plates grounded again before phi1 against the operand of bank 2 that sampled the same level, in % of V_FS. Bank 2's last input step comes 9 ns before it samples, 4 ns more than bank 0 tracks, and its held value carries the same injection as bank 0's.
+   * - phi1_error_pct, phi2_error_pct
+     - largest half difference of the two nets of a processing switch 50 ps before its phase starts to fall, before the wire swap, in % of V_FS
+   * - error_pct
+     - the largest of the three; a line of the run names the operation, its nets and its frame
+
+The transient runs at reltol 1e-6, as the sampler's tracking bench does. When a switch does not find its operands at least 90 % of V_FS apart as its pattern's phase begins, or a reference operand lies more than 5 % of V_FS off its level, the bench prints no figure and the row fails.
+
+``signoff sim signoff/dft4.toml settle --corner C --schematic`` printed the figures below on 2026-12-20 (about 40 s a corner on one core). The row holds at ss only.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Figure (% of V_FS)
+     - tt
+     - ss
+     - ff
+   * - track_error_pct
+     - 0.00060
+     - 0.0542
+     - 0.0017
+   * - phi1_error_pct
+     - 4.3e-7
+     - 0.00058
+     - 5.5e-8
+   * - phi2_error_pct
+     - 3.8e-6
+     - 0.00062
+     - 1.6e-6
+   * - error_pct (<= 0.2 at ss)
+     - 0.00060
+     - 0.0542
+     - 0.0017
+
+The worst operation at ss is the tracking of bank 0, 0.054 % of V_FS for s0_in2 tracking up to V_CM + V_FS/2 in frame 1. At tt and ff the model leaves under 1e-6 % after tracking, and the figures of 0.0006 % and 0.0017 % are an offset between the held values of banks 0 and 2 of 1 to 3.4 uV, the same in both directions.
+
+The held comparison was checked once against a reading across the copy, v(in) - (v(top) - v(bottom)) as bot0 starts to fall, which reaches the bottom-plate net inside the sampler cell and so is not part of the committed bench. At ss that reading gave 0.0594 % for every upward step, against 0.0542 % from the held values, because the bottom-plate switch opens partway through its 100 ps edge and the copy tracks until then. The sampler table gives 0.0577 % at the sized point with the reading across the copy.
+
+Monte Carlo bench
+-----------------
+
+The Monte Carlo deck (``blocks/dft4/benches/mc.spice``, written by ``make tone-bench``) holds the three tone frames at 22.5 degrees, on bins 1, 2 and 3, with the tone bench's timing, sources and options, and no static frame, energy or event matrix (design review DR5). Its post script ``python3 -m diasc.tone mc`` prints spur_1_dbc to spur_3_dbc and their worst, spur_dbc, each the largest off-bin output over the on-bin output of the worse copy. Sign-off runs it for the spur_mc row in 30 mismatch samples at tt. In the sign-off run of 2026-12-20 the 30 samples read a median of -60.3 dBc and a worst of -56.8 dBc against the -36 dBc row. Each sample took about 14 s on one core.
+
+The 30 samples were split once by rerunning each of them with the MiM mismatch set to zero (``.param sw_mm_cmim=0``) and again with the nfet_01v8 and pfet_01v8 threshold mismatch set to zero, the other draws of the seed unchanged. The capacitors alone gave a median of -70.6 dBc and a worst of -63.1 dBc, as the model's capacitor mismatch does (-70.1 and -63.1 dBc over 400 draws of budget.mismatch_spurs). The transistors alone gave a median of -61.0 dBc and a worst of -57.0 dBc, above the capacitors in 29 of 30 samples, and the powers of the two parts added to within 0.1 dB on average. Keeping one group of devices mismatched at a time, the top-plate sampling gates of the sampler cells alone gave -58.0 dBc in a sample where all transistors gave -58.3 dBc, the bottom-plate switches -75.9 dBc and the processing gates -86.3 dBc. Of that error power 71 % is an offset of about 87 uV rms per operand set at sampling, about 7 uV for each mV of the sampling nfet's threshold shift, and the rest grows with the tone's frequency as a sampling time-constant mismatch of about 2.8 ps rms would. The model does not yet hold the sampling gates' mismatch (doc/dft4_check.rst).
+
+Quarter-width switch
+--------------------
+
+``tests/faults/switch_quarter.patch`` draws the phi1 switch between s0_ip1 and s2_ip1 at a quarter of its width, 0.105/0.21 um in place of 0.42/0.84 um, with fails = "spec:settling". The first sizing's processing gates are the kit's least width, and the kit's nfet_01v8 and pfet_01v8 have no model bin under 0.42 um, so ngspice stops with "could not find a valid modelname" and the planted settle run gives no figure. Sign-off counts that as no catch, and the fault stays a listed miss (design review DR7). A gate of four times the resistance would have been caught: the model gives 2.34 % of V_FS at ss after the 16.4 ns of phi1 with the two bottom-plate switches in the loop, against 0.0004 % for the drawn gate and the 0.2 % row. The decision is made again when the search lands, and no switch is widened and no phase shortened to catch the fault.
+
+Mismatch at the slow corner
+---------------------------
+
+The spur_mc row is held at tt. ``diasc check dft4 --mc 30 --seed 7`` also runs the 30 samples at ss and ff, and at ss one sample (70005) read -32.0 dBc on bin 2, past the -36 dBc row. In that sample the phi1 share of s0_ip2 with s2_in2 is left 4.7 % of V_FS short at the end of phi1 (the settle bench at ss with the same seed), which the model gives for a gate of about five times its nominal resistance. The first sizing's processing gates are the least width and leave about 12 time constants at ss, so a threshold drawn a few sigma high on a 0.42 um nfet, whose pfet barely conducts at V_CM = 0.5 V and 1.6 V, uses up the margin. Sign-off does not see this, because the row's samples run at tt, and the settling row is held without mismatch. The search of step 6 must bound the settling of the processing gates with their threshold mismatch at ss.

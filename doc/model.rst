@@ -229,7 +229,7 @@ The iterative forms hold the switch resistance at its value at the start of each
 
 The wire swap pairs a+ with b- and b+ with a-, so the errors of the two halves subtract, and Eq. 6.15 gives the ratio of the swapped to the plain error as a hyperbolic tangent of magnitude below one. ``tests/test_settling.py`` sweeps unequal time constants of the two halves over a 13 by 13 grid and finds the swapped error never larger than the plain one.
 
-In dft4 the bottom plates stay grounded through phi1 and phi2, so the current of a share returns through the bottom-plate switches of both operands. ``budget.share_resistance`` therefore adds twice the resistance of the bottom-plate switch at 0 V, from the switch tables, to the transmission gate's R(V_a, V_b). The settle bench of dft4 found the share without it too slow by 29 % (ss) to 62 % (ff) in error at the time the model gave 0.2 % of V_FS, and 1 to 4 % fast with it; the remaining difference is the switches' own junction capacitance, which adds 2.4 % to each operand node in the capacitance matrix of the tone bench (doc/dft4_check.rst). For the first sizing's 4 um bottom-plate switch this is 0.3 to 0.6 kohm beside 2.7 to 11.7 kohm of the processing gate at V_CM.
+In dft4 the bottom plates stay grounded through phi1 and phi2, so the current of a share returns through the bottom-plate switches of both operands. ``budget.share_resistance`` therefore adds twice the resistance of the bottom-plate switch at 0 V, from the switch tables, to the transmission gate's R(V_a, V_b). Without it the settle bench of dft4 read the shares 29 % (ss) to 62 % (ff) over the model in error at the time the model gave 0.2 % of V_FS. With it the bench reads 8 to 12 % over, and with the node capacitance of the tone bench's capacitance matrix, 2.4 % more than the MiMs, 0 to 4 % under (doc/dft4_check.rst). For the first sizing's 4 um bottom-plate switch this is 0.3 to 0.6 kohm beside 2.7 to 11.7 kohm of the processing gate at V_CM.
 
 The swap leaves nothing to measure while the two halves see the same voltages. The settle bench drives purely differential patterns around V_CM, where the + half shares (V_CM + V_FS/2, V_CM - V_FS/2) and the - half the same pair the other way round, so tau+ = tau- and Eq. 6.14 gives no swapped error. Holding Eq. 6.15 to ngspice needs a pattern with a common-mode step, which is not built.
 

@@ -2,7 +2,7 @@
 
 diasc sizes passive charge-domain front ends (charge sharing, capacitive scaling and FFT-style butterflies) on SKY130 at 1.8 V from the equations of the reference thesis, Passive Switched-Capacitor based Filter Design, Optimization, and Calibration for Sensing Applications (M. Sturm, University of Minnesota, 2013). Each sizing is then proved in ngspice and in layout. The proving block is dft4, a pseudo-differential complex 4-point charge-domain DFT sampling at 100 MS/s.
 
-The project is being built cell by cell. Today it holds share2, the two-point share cell of dft4, from schematic to a layout that is clean in DRC, LVS and extraction, and the model library that the commands stand on: the charge-domain operations, their noise, clock feedthrough, charge injection, capacitor mismatch, settling with voltage-dependent switches, the output-copy wire swap and switch energy, with the switch tables of the kit at tt, ss and ff (`doc/model.rst`). dft4 is described as a flow graph of operations on named capacitors, which gives its ideal and actual matrices, its noise event by event, its switch list and its share pairs. The sampler cell of dft4 (one input wire of one bank) is drawn and characterised over V_CM, V_FS, switch width and corner in a committed table. `diasc explain dft4` prints every row of the specification term by term for the first sizing in `blocks/dft4/sizing.yaml`, which the model computed from the budgets (`doc/first_sizing.rst`). `diasc check share2`, `share2u`, `sharemul` and `sampler` hold the model to ngspice on those cells (`doc/cell_checks.rst`). The commands `diasc size`, `build` and `signoff`, and `diasc check dft4`, are not built yet, and each says so.
+The project is being built cell by cell. Today it holds share2, the two-point share cell of dft4, from schematic to a layout that is clean in DRC, LVS and extraction, and the model library that the commands stand on: the charge-domain operations, their noise, clock feedthrough, charge injection, capacitor mismatch, settling with voltage-dependent switches, the output-copy wire swap and switch energy, with the switch tables of the kit at tt, ss and ff (`doc/model.rst`). dft4 is described as a flow graph of operations on named capacitors, which gives its ideal and actual matrices, its noise event by event, its switch list and its share pairs. The sampler cell of dft4 (one input wire of one bank) is drawn and characterised over V_CM, V_FS, switch width and corner in a committed table. `diasc explain dft4` prints every row of the specification term by term for the first sizing in `blocks/dft4/sizing.yaml`, which the model computed from the budgets (`doc/first_sizing.rst`). `diasc check share2`, `share2u`, `sharemul` and `sampler` hold the model to ngspice on those cells (`doc/cell_checks.rst`). The dft4 schematic is generated from the flow graph and the sizing, and its tone, settle and Monte Carlo benches hold it to every row of the specification but the area (`doc/dft4_schematic.rst`). `diasc check dft4` holds the model to those benches at every corner it is given (`doc/dft4_check.rst`). The commands `diasc size`, `build` and `signoff` are not built yet, and each says so.
 
 ## Setting up
 
@@ -24,17 +24,21 @@ The machine's `signoff` command is needed. It is the project's sign-off: `make d
 | Path | Contents |
 |---|---|
 | `diasc/` | the Python package and its command line |
-| `blocks/dft4/` | the block description `dft4.yaml`, the sizing `sizing.yaml`, cell sizes, xschem schematics and symbols (share2, the sampler cell and the characterisation cells share2u and sharemul), benches, Magic Tcl and klayout.db generators |
+| `blocks/dft4/` | the block description `dft4.yaml`, the sizing `sizing.yaml`, cell sizes, xschem schematics and symbols (dft4 and its sampler and tgate cells, share2, and the characterisation cells share2u and sharemul), benches, Magic Tcl and klayout.db generators |
 | `kit/` | the ngspice decks and generator of the switch tables |
 | `signoff/` | `dft4.toml`, the locked limits, the pending list |
-| `doc/` | the model manual, the cell checks, the design review table and the CI time table |
+| `doc/` | the model manual, the cell checks, the dft4 schematic and its check, the first sizing, the design review table and the CI time table |
 | `tests/` | pytest, `cases/` for inputs the project writes, `faults/` for deliberate test bugs |
 | `.ci/run` | installs what CI uses and runs `make test` |
 
-Nothing built is committed. Netlists, device cells, GDS and sign-off reports are written under `build/`. Three kinds of generated file are committed with their generators, and each says so in its first line:
+Nothing built is committed. Netlists, device cells, GDS and sign-off reports are written under `build/`. Generated files are committed with their generators, and each says so in its first line, or in the line after the title of a deck:
 
 | File | Written by | Time on this machine |
 |---|---|---|
 | `diasc/tables/switch_*.txt` | `python3 kit/switch_tables.py`, the bench `kit/switch_tables.spice` at tt, ss and ff through `signoff sim` | 87 s (2026-12-20) |
 | `diasc/tables/sampler.txt` | `make sampler-table`, the sampler, tracking and sampler_energy benches over the table's grid | 431 s with four runs at once (2026-12-20) |
 | `blocks/dft4/sizing.yaml` | `make sizing`, the first sizing from the budgets | 65 s (2026-12-20) |
+| `blocks/dft4/xschem/dft4.sch`, `dft4.sym` | `make dft4-schematic`, from the flow graph and the sizing | 0.5 s (2026-12-20) |
+| `blocks/dft4/benches/tone.spice`, `mc.spice` | `make tone-bench`, from the sizing, the dft4 symbol and netlist | 1.1 s for both (2026-12-20) |
+| `blocks/dft4/benches/settle.spice` | `make settle-bench`, from the sizing and the dft4 symbol | 0.6 s (2026-12-20) |
+| `blocks/dft4/benches/dft4_noise.spice` | `python3 -m diasc.dft4_noise deck`, from the dft4 netlist and the frame timing | 0.5 s (2026-12-20) |
