@@ -580,7 +580,8 @@ CELL_KINDS = {"sampler": SamplerCell}
 def plan(root, name, corners):
     """The runs of one cell: [(bench, corner, cell, parameters, figure names)]."""
     if name not in CELLS:
-        raise CheckError(f"no checks for cell {name!r}; the characterisation cells are {', '.join(CELLS)}")
+        raise CheckError(f"no checks for cell {name!r}; the block dft4 and the characterisation cells "
+                         f"{', '.join(CELLS)} have them")
     settings = corner_settings(root)
     unknown = [corner for corner in corners if corner not in settings]
     if unknown or not corners:
