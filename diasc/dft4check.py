@@ -47,7 +47,6 @@ class CheckError(Exception):
 class Model:
     """The model's inputs for dft4 at one corner."""
 
-    root: Path
     block: object
     sizing: object
     sampler: object
@@ -71,7 +70,7 @@ def models(root, corners):
         if unknown or not corners:
             raise CheckError(f"corner {', '.join(unknown) or '(none)'} is not in {block.limits_path}, "
                              f"which holds {', '.join(known)}")
-        return {name: Model(root, block, sizing, sampler, block.corner(name), load_switch_table(name))
+        return {name: Model(block, sizing, sampler, block.corner(name), load_switch_table(name))
                 for name in corners}
     except (DescriptionError, SamplerTableError, SwitchTableError) as error:
         raise CheckError(str(error)) from None
@@ -173,8 +172,8 @@ def settle_rows(model, waves, plan, run, graph=None):
             if span is None:
                 raise CheckError(f"{run}: the model does not reach {limit:g} % within {phase} for "
                                  f"{reading}")
-            simulated = 100 * abs(waves.at(reading.nets[0], start_time + span)
-                                  - waves.at(reading.nets[1], start_time + span)) / (2 * waves.vfs)
+            simulated = 100 * settling.settling_error(waves.at(reading.nets[0], start_time + span),
+                                                      waves.at(reading.nets[1], start_time + span), waves.vfs)
             at_limit.append(check.relative_row(cell, "settle", run, f"{phase} at the row, {reading.nets[0]} "
                                                f"frame {reading.frame}", "%", share_error(model, reading.start, span),
                                                simulated, check.SETTLING_TOLERANCE))

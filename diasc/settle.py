@@ -16,6 +16,7 @@ from diasc import tone
 from diasc.block import DescriptionError
 from diasc.figures import read_columns
 from diasc.flowgraph import WIRES, Sample, Share, dft4
+from diasc.settling import settling_error
 from diasc.sizing import frame_fits, load_sizing
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -400,7 +401,7 @@ class Reading:
         return f"{self.operation} share of {self.nets[0]} with {self.nets[1]} in frame {self.frame}"
 
 
-def readings(waves, plan, graph=None, patterns=None):
+def readings(waves, plan, graph=None):
     """Every operation of every frame as a Reading, and the lines that say why the bench can't be judged."""
     graph = graph or dft4()
     switches = processing_switches(graph)
@@ -433,7 +434,7 @@ def readings(waves, plan, graph=None, patterns=None):
                 findings.append(f"frame {frame.number}: {switch.name} finds its operands "
                                 f"{abs(before[0] - before[1]) * 1e3:.2f} mV apart as its phase begins, not at "
                                 f"opposite full scale ({waves.vfs * 1e3:g} mV) within {100 * (1 - STEP_BOUND):g} %")
-            error = 100 * abs(end[0] - end[1]) / (2 * waves.vfs)
+            error = 100 * settling_error(end[0], end[1], waves.vfs)
             span = times[f"{switch.phase}_end"] - times[f"{switch.phase}_start"]
             found.append(Reading(switch.phase, frame.number, switch.nets, error, tuple(start), tuple(end), span))
     return found, findings
