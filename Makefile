@@ -33,10 +33,12 @@ build/netlist/%.spice: $(BLOCK)/xschem/%.sch $(BLOCK)/xschem/%.sym
 	@params=$$(sed -n 's/^template="name=[^ ]* *\(.*\)"$$/\1/p' $(word 2,$^)); \
 	    if [ -n "$$params" ]; then sed -i "s/^\.subckt $* .*/& $$params/" $@; fi
 
-netlists: $(patsubst %,build/netlist/%.spice,share2 share2u sharemul sampler tgate dft4)
+netlists: $(patsubst %,build/netlist/%.spice,share2 share2u sharemul sampler swgroup tgate driver caparray dft4)
 
-# dft4 netlists its sampler and tgate cells from their own schematics
-build/netlist/dft4.spice: $(patsubst %,$(BLOCK)/xschem/%,sampler.sch sampler.sym tgate.sch tgate.sym)
+# a cell netlists the cells it places from their own schematics
+CELL_VIEWS = $(patsubst %,$(BLOCK)/xschem/%,$(addsuffix .sch,$(1)) $(addsuffix .sym,$(1)))
+build/netlist/sampler.spice: $(call CELL_VIEWS,swgroup driver)
+build/netlist/dft4.spice: $(call CELL_VIEWS,swgroup tgate driver caparray)
 
 # magic exits 0 even when its script fails, so only a fresh file counts
 build/share2/devices.gds: $(BLOCK)/mag/share2_devices.tcl $(BLOCK)/share2.yaml

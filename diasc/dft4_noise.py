@@ -194,8 +194,9 @@ def netlist_nodes(path, graph, instance=INSTANCE, cell=CELL):
     """The undriven nets of a dft4 instance in a deck, named as the deck reaches them.
 
     The operand ports keep their own names as top-level nets. Every other net
-    is inside the instance (xdut.xs0_ip.bottom). A bottom-plate net of the
-    graph is the net under the MiM capacitors of its operands.
+    is inside the instance (xdut.bot0_ip, or xdut.xs0_ip.n for a net inside a
+    cell). A bottom-plate net of the graph is the net under the MiM
+    capacitors of its operands.
     """
     cells = read_subcircuits(path)
     if cell not in cells:
@@ -228,17 +229,23 @@ def netlist_nodes(path, graph, instance=INSTANCE, cell=CELL):
     for operation in graph.operations:
         if not isinstance(operation, Sample):
             continue
-        carriers = [call for call in top.calls if call.cell in cells and operation.capacitor in call.nets]
         bottoms = set()
-        for call in carriers:
+        for call in top.calls:
+            if call.cell not in cells or operation.capacitor not in call.nets:
+                continue
             ports = dict(zip(cells[call.cell].ports, call.nets))
             local = [port for port, net in ports.items() if net == operation.capacitor]
             for device in cells[call.cell].calls:
-                if device.cell == MIM and device.nets[0] in local and device.nets[1] not in ports:
+                if device.cell != MIM or device.nets[0] not in local:
+                    continue
+                if device.nets[1] in ports:
+                    net = ports[device.nets[1]]
+                    bottoms.add(net if net in top.ports else f"{instance}.{net}")
+                else:
                     bottoms.add(f"{instance}.{call.name}.{device.nets[1]}")
-        if len(bottoms) != 1:
+        if len(bottoms) != 1 or next(iter(bottoms)) in top.ports:
             raise NoiseError(f"{path}: operand {operation.capacitor} sits on {len(bottoms)} bottom-plate nets "
-                             f"({', '.join(sorted(bottoms)) or 'none'}), expected one")
+                             f"({', '.join(sorted(bottoms)) or 'none'}), expected one inside the block")
         bottom = bottoms.pop()
         if mapping.setdefault(operation.bottom, bottom) != bottom:
             raise NoiseError(f"{path}: bottom-plate net {operation.bottom} of the graph is both "

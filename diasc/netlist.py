@@ -90,53 +90,128 @@ class Cell:
 _SIZE = re.compile(r"^([A-Za-z]+)=(\S+)$")
 
 
+@dataclass
+class _Definition:
+    name: str
+    ports: list
+    defaults: dict
+    number: int
+    lines: list = field(default_factory=list)
+
+
 def read_cell(path, name=None, parameters=None):
-    """Read the one subcircuit of an xschem netlist, or the one called name.
+    """Read the one subcircuit of an xschem netlist, or the one called name, with its subcells flattened.
 
     A size given as a parameter of the subcircuit takes its default from the
-    .subckt line, or its value from parameters where that names it.
+    .subckt line, or its value from parameters where that names it. A call of
+    another subcircuit of the same file is replaced by that subcircuit's
+    devices, named under the call (x1.xm1), with its ports on the caller's
+    nets, its inner nets named under the call (x1.n) and its parameters from
+    the call's values.
     """
     path = Path(path)
     if not path.is_file():
         raise NetlistError(f"{path}: no such netlist; run make netlists")
     lines = _joined(path.read_text(errors="replace").splitlines())
 
-    cells, cell = [], None
+    definitions, current = [], None
     for number, line in lines:
         words = line.split()
         if not words or words[0].startswith("*"):
             continue
         head = words[0].lower()
         if head == ".subckt":
-            if cell is not None or len(words) < 2:
+            if current is not None or len(words) < 2:
                 raise NetlistError(f"{path}:{number}: a .subckt line inside another or without a name")
             ports = [word for word in words[2:] if "=" not in word]
             defaults = dict(word.split("=", 1) for word in words[2:] if "=" in word)
             if words[2 + len(ports):] != [word for word in words[2:] if "=" in word]:
                 raise NetlistError(f"{path}:{number}: .subckt {words[1]} has a port after its parameters")
-            unknown = sorted(set(parameters or {}) - set(defaults))
-            if unknown:
-                raise NetlistError(f"{path}:{number}: .subckt {words[1]} has no parameter {', '.join(unknown)}")
-            defaults.update({key: str(value) for key, value in (parameters or {}).items()})
-            cell = Cell(words[1], ports, path, {key.lower(): value for key, value in defaults.items()})
+            current = _Definition(words[1], ports, {key.lower(): value for key, value in defaults.items()}, number)
         elif head == ".ends":
-            if cell is None:
+            if current is None:
                 raise NetlistError(f"{path}:{number}: .ends without a .subckt")
-            cells.append(cell)
-            cell = None
-        elif cell is not None and head.startswith("x"):
-            _device(cell, path, number, words)
-        elif cell is not None and not head.startswith("."):
+            definitions.append(current)
+            current = None
+        elif current is not None and head.startswith("x"):
+            current.lines.append((number, words))
+        elif current is not None and not head.startswith("."):
             raise NetlistError(f"{path}:{number}: device {words[0]!r} is not a subcircuit call, "
                                "which this reader does not take")
-    if cell is not None:
-        raise NetlistError(f"{path}: .subckt {cell.name} has no .ends")
+    if current is not None:
+        raise NetlistError(f"{path}: .subckt {current.name} has no .ends")
 
-    chosen = [one for one in cells if name is None or one.name == name]
+    chosen = [one for one in definitions if name is None or one.name == name]
+    if name is None and len(definitions) > 1:
+        chosen = []
     if len(chosen) != 1:
         what = f"a subcircuit {name}" if name else "exactly one subcircuit"
-        raise NetlistError(f"{path}: expected {what}, found {', '.join(one.name for one in cells) or 'none'}")
-    return chosen[0]
+        raise NetlistError(f"{path}: expected {what}, found {', '.join(one.name for one in definitions) or 'none'}")
+    top = chosen[0]
+    unknown = sorted(set(key.lower() for key in parameters or {}) - set(top.defaults))
+    if unknown:
+        raise NetlistError(f"{path}:{top.number}: .subckt {top.name} has no parameter {', '.join(unknown)}")
+    values = dict(top.defaults)
+    values.update({key.lower(): str(value) for key, value in (parameters or {}).items()})
+    cell = Cell(top.name, list(top.ports), path, values)
+    _expand(cell, top, {one.name: one for one in definitions}, {port: port for port in top.ports}, "", values,
+            (top.name,))
+    return cell
+
+
+def _expand(cell, definition, definitions, nets, prefix, values, seen):
+    path = cell.path
+    for number, words in definition.lines:
+        model = _model(path, number, words)
+        if model not in definitions:
+            mapped = [words[0] if not prefix else f"{prefix}{words[0].lower()}"]
+            mapped += [nets.get(word, f"{prefix}{word}") if "=" not in word and word != model else word
+                       for word in words[1:]]
+            _device(cell, path, number, mapped, values)
+            continue
+        inner = definitions[model]
+        if inner.name in seen:
+            raise NetlistError(f"{path}:{number}: .subckt {inner.name} calls itself")
+        connected = [word for word in words[1:] if "=" not in word][:-1]
+        if len(connected) != len(inner.ports):
+            raise NetlistError(f"{path}:{number}: {words[0]} gives {len(connected)} nets to {inner.name}, "
+                               f"which has {len(inner.ports)} ports")
+        given = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+        child = dict(inner.defaults)
+        for key, word in given.items():
+            key = key.lower()
+            if key not in inner.defaults:
+                raise NetlistError(f"{path}:{number}: {words[0]} sets {key}, which {inner.name} does not take")
+            child[key] = _value(path, number, words[0], key, word, values)
+        call = f"{prefix}{words[0].lower()}."
+        mapping = {port: nets.get(net, f"{prefix}{net}") for port, net in zip(inner.ports, connected)}
+        _expand(cell, inner, definitions, mapping, call, child, seen + (inner.name,))
+
+
+def _model(path, number, words):
+    nets = []
+    for word in words[1:]:
+        if _SIZE.match(word):
+            break
+        nets.append(word)
+    if not nets:
+        raise NetlistError(f"{path}:{number}: {words[0]} has no model")
+    return nets[-1]
+
+
+def _value(path, number, name, key, word, values):
+    """A call's parameter as a number, where it is a number or names one parameter of the caller."""
+    match = re.fullmatch(r"'([A-Za-z_][A-Za-z0-9_]*)'|\{([A-Za-z_][A-Za-z0-9_]*)\}|([A-Za-z_][A-Za-z0-9_]*)", word)
+    if match:
+        parameter = next(group for group in match.groups() if group).lower()
+        if parameter not in values:
+            raise NetlistError(f"{path}:{number}: {name} {key}={word} names no parameter of its caller")
+        return values[parameter]
+    try:
+        float(word)
+    except ValueError:
+        raise NetlistError(f"{path}:{number}: {name} {key}={word!r} is neither a number nor a parameter") from None
+    return word
 
 
 def _joined(lines):
@@ -149,7 +224,7 @@ def _joined(lines):
     return joined
 
 
-def _device(cell, path, number, words):
+def _device(cell, path, number, words, values):
     sizes = {}
     nets = []
     for word in words[1:]:
@@ -170,10 +245,10 @@ def _device(cell, path, number, words):
         word = sizes[key]
         if re.fullmatch(r"'[A-Za-z_][A-Za-z0-9_]*'|\{[A-Za-z_][A-Za-z0-9_]*\}", word):
             parameter = word[1:-1].lower()
-            if parameter not in cell.parameters:
+            if parameter not in values:
                 raise NetlistError(f"{path}:{number}: {words[0]} {key.upper()}={word} names no parameter "
                                    f"of {cell.name}")
-            word = cell.parameters[parameter]
+            word = values[parameter]
         try:
             return float(word)
         except ValueError:

@@ -1,9 +1,12 @@
 """The dft4 schematic and symbol, written from the flow graph and the sizing file, and their netlist check.
 
 `make dft4-schematic` (python3 -m diasc.schematic blocks/dft4/dft4.yaml) writes
-blocks/dft4/xschem/dft4.sch and dft4.sym. The operand capacitors with their
-sampling and bottom-plate switches are drawn inside sampler cells, one for
-every input wire of every bank, and every processing switch is a tgate cell.
+blocks/dft4/xschem/dft4.sch, dft4.sym, caparray.sch and caparray.sym. Every
+operand capacitor is drawn in the capacitor array, one MiM for each unit of
+the graph. Each input wire of each bank has a switch group (its two top-plate
+transmission gates and its bottom-plate switch), every processing switch is a
+tgate, and every transmission gate has a driver instance of its own, so that
+the bottom-plate nets and the inverted phases are nets of the top level.
 """
 
 import re
@@ -16,22 +19,31 @@ from diasc.flowgraph import GROUND, PINS, Sample
 XSCHEM = Path(__file__).resolve().parents[1] / "blocks" / "dft4" / "xschem"
 COMMAND = "make dft4-schematic (python3 -m diasc.schematic blocks/dft4/dft4.yaml)"
 SUPPLIES = ("vdd", "vss")
-CELL_PORTS = {"sampler": ("in", "smp", "bot", "a", "b", "vdd", "vss"), "tgate": ("a", "b", "phi", "vdd", "vss")}
-CELL_PARAMETERS = {"sampler": ("cw", "cla", "clb", "wsn", "wsp", "ls", "wdn", "wdp", "ld", "wb", "lb"),
-                   "tgate": ("wn", "wp", "l", "wdn", "wdp", "ld")}
-# the sampler cell draws two unit capacitors on each of its two copies
-UNITS_PER_COPY = 2
+ARRAY = "caparray"
+CELL_PORTS = {"swgroup": ("in", "smp", "smpb1", "smpb2", "bot", "bottom", "a", "b", "vdd", "vss"),
+              "tgate": ("a", "b", "phi", "phib", "vdd", "vss"),
+              "driver": ("in", "out", "vdd", "vss")}
+CELL_PARAMETERS = {"swgroup": ("wsn", "wsp", "ls", "wb", "lb"), "tgate": ("wn", "wp", "l"),
+                   "driver": ("wn", "wp", "l"), ARRAY: ("cw", "cl")}
+# each switch group serves the two copies sampled onto one bottom-plate net
 COPIES = 2
+COPY_PORTS = (("a", "smpb1"), ("b", "smpb2"))
 KINDS = ("sampling", "bottom", "processing")
+MIM_SYMBOL = "sky130_fd_pr/cap_mim_m3_1.sym"
+MIM_MODEL = "sky130_fd_pr__cap_mim_m3_1"
 
 # drawing grid
 PIN_COLUMN = -800
 PIN_PITCH = 40
-SAMPLER_ORIGIN = (0, 0)
-SAMPLER_PITCH = (400, 300)
-TGATE_ORIGIN = (0, 1400)
-TGATE_PITCH = (300, 200)
+GROUP_ORIGIN = (0, 0)
+GROUP_PITCH = (700, 400)
+DRIVER_OFFSET = 300
+TGATE_ORIGIN = (0, 1800)
+TGATE_PITCH = (600, 300)
 TGATE_COLUMNS = 8
+ARRAY_ORIGIN = (3200, 0)
+MIM_PITCH = (80, 120)
+MIM_COLUMNS = 8
 STUB = 20
 
 
@@ -55,7 +67,15 @@ class Instance:
     cell: str
     ports: dict
     parameters: dict
-    bottom: str = None
+
+
+@dataclass(frozen=True)
+class Unit:
+    """One MiM of the capacitor array, on its operand and its bottom-plate net."""
+
+    name: str
+    operand: str
+    bottom: str
 
 
 @dataclass
@@ -63,7 +83,11 @@ class Design:
     name: str
     pins: list
     instances: list
+    units: list
     placed: dict = field(default_factory=dict)
+
+    def array_ports(self):
+        return array_ports(self.units)
 
 
 # cells and symbols
@@ -102,6 +126,11 @@ def cell_pins(cell, folder=XSCHEM):
     return pins
 
 
+def inverted(switch):
+    """The net of a transmission gate's pfet gate, which its own driver makes from the switch's phase."""
+    return f"{switch}_b"
+
+
 # design from the graph
 
 def _sample_groups(graph):
@@ -114,73 +143,114 @@ def _sample_groups(graph):
     return groups
 
 
-def sampler_instances(graph, sizing):
-    """One sampler cell for every bottom-plate net, holding the two copies sampled onto it."""
-    parameters = sizing.sampler_instance()
-    found = []
-    held = set()
-    for bottom, (wire, capacitors) in _sample_groups(graph).items():
-        name = f"xs{wire.sample}_{wire.part}{wire.sign}"
-        if len(capacitors) != COPIES:
-            raise SchematicError(f"sampler {name}: bottom net {bottom} holds {len(capacitors)} capacitors "
-                                 f"({', '.join(capacitors)}), and the sampler cell takes exactly {COPIES} copies")
+def array_units(graph):
+    """One unit MiM for every unit of every operand capacitor, on the bottom-plate net it is sampled onto."""
+    bottoms = {}
+    for bottom, (_, capacitors) in _sample_groups(graph).items():
         for capacitor in capacitors:
-            size = graph.capacitors[capacitor].size
-            if size != UNITS_PER_COPY:
-                raise SchematicError(f"sampler {name}: capacitor {capacitor} is {size:g} units, and the sampler "
-                                     f"cell draws {UNITS_PER_COPY} units a copy")
-        held.update(capacitors)
-        ports = {"in": wire.pin, "smp": f"smp{wire.sample}", "bot": f"bot{wire.sample}",
-                 "a": capacitors[0], "b": capacitors[1], "vdd": "vdd", "vss": GROUND}
-        found.append(Instance(name, "sampler", ports, dict(parameters), bottom))
-    unsampled = [name for name in graph.capacitors if name not in held]
-    if unsampled:
-        raise SchematicError(f"capacitor {unsampled[0]} is never sampled, and the dft4 schematic draws "
-                             "capacitors only inside sampler cells")
-    names = [instance.name for instance in found]
-    if len(set(names)) != len(names):
-        raise SchematicError("two bottom-plate nets serve one input wire of one bank, and a bank has one "
-                             "sampler cell for each wire")
+            bottoms[capacitor] = bottom
+    units = []
+    for name, capacitor in graph.capacitors.items():
+        if name not in bottoms:
+            raise SchematicError(f"capacitor {name} is never sampled, and the capacitor array holds sampled "
+                                 "operands only")
+        count = round(capacitor.size)
+        if count < 1 or abs(capacitor.size - count) > 1e-9:
+            raise SchematicError(f"capacitor {name} is {capacitor.size:g} units, and the capacitor array draws "
+                                 "whole units")
+        units += [Unit(f"C{len(units) + number + 1}", name, bottoms[name]) for number in range(count)]
+    return units
+
+
+def array_ports(units):
+    """The array's ports: its operand nets, then its bottom-plate nets, each in the order first drawn."""
+    operands = list(dict.fromkeys(unit.operand for unit in units))
+    bottoms = list(dict.fromkeys(unit.bottom for unit in units))
+    return tuple(operands + bottoms)
+
+
+def _switches_by_net(graph):
+    found = {}
+    for switch in graph.switches():
+        if switch.kind == "sampling":
+            found.setdefault(switch.nets[0], switch)
     return found
 
 
-def tgate_instances(graph, sizing, operands):
-    """One tgate cell for every processing switch, between its two operand nets."""
+def switch_instances(graph, sizing):
+    """One switch group for every bottom-plate net, one tgate for every processing switch, a driver for each gate."""
+    sampling, bottom = sizing.switches["sampling"], sizing.switches["bottom"]
     processing, driver = sizing.switches["processing"], sizing.switches["driver"]
-    parameters = {"wn": processing["wn"], "wp": processing["wp"], "l": processing["l"],
-                  "wdn": driver["wn"], "wdp": driver["wp"], "ld": driver["l"]}
-    found = []
+    group_sizes = {"wsn": sampling["wn"], "wsp": sampling["wp"], "ls": sampling["l"], "wb": bottom["w"],
+                   "lb": bottom["l"]}
+    driver_sizes = {"wn": driver["wn"], "wp": driver["wp"], "l": driver["l"]}
+    tgate_sizes = {"wn": processing["wn"], "wp": processing["wp"], "l": processing["l"]}
+    sampled = _switches_by_net(graph)
+
+    def driven(switch):
+        return Instance(f"xd_{switch.name}", "driver",
+                        {"in": switch.phase, "out": inverted(switch.name), "vdd": "vdd", "vss": GROUND},
+                        dict(driver_sizes))
+
+    groups, tgates, drivers = [], [], []
+    for net, (wire, capacitors) in _sample_groups(graph).items():
+        name = f"xs{wire.sample}_{wire.part}{wire.sign}"
+        if len(capacitors) != COPIES:
+            raise SchematicError(f"switch group {name}: bottom net {net} holds {len(capacitors)} capacitors "
+                                 f"({', '.join(capacitors)}), and a switch group takes exactly {COPIES} copies")
+        ports = {"in": wire.pin, "smp": f"smp{wire.sample}", "bot": f"bot{wire.sample}", "bottom": net,
+                 "vdd": "vdd", "vss": GROUND}
+        for capacitor, (copy, gate) in zip(capacitors, COPY_PORTS):
+            switch = sampled[capacitor]
+            ports[copy], ports[gate] = capacitor, inverted(switch.name)
+            drivers.append(driven(switch))
+        groups.append(Instance(name, "swgroup", {port: ports[port] for port in CELL_PORTS["swgroup"]},
+                               dict(group_sizes)))
+    names = [instance.name for instance in groups]
+    if len(set(names)) != len(names):
+        raise SchematicError("two bottom-plate nets serve one input wire of one bank, and a bank has one "
+                             "switch group for each wire")
+
+    operands = set(graph.capacitors)
     for switch in graph.switches():
         if switch.kind != "processing":
             continue
         for net in switch.nets:
             if net not in operands:
-                raise SchematicError(f"switch {switch.name}: net {net} is no operand capacitor of a sampler "
-                                     "cell, and a tgate is drawn only between operand capacitors")
-        ports = {"a": switch.nets[0], "b": switch.nets[1], "phi": switch.phase, "vdd": "vdd", "vss": GROUND}
-        found.append(Instance(f"x{switch.name}", "tgate", ports, dict(parameters)))
-    return found
+                raise SchematicError(f"switch {switch.name}: net {net} is no operand capacitor of the array, "
+                                     "and a tgate is drawn only between operand capacitors")
+        ports = {"a": switch.nets[0], "b": switch.nets[1], "phi": switch.phase, "phib": inverted(switch.name),
+                 "vdd": "vdd", "vss": GROUND}
+        tgates.append(Instance(f"x{switch.name}", "tgate", ports, dict(tgate_sizes)))
+        drivers.append(driven(switch))
+    return groups, tgates, drivers
 
 
 def _carries(instance, switch):
     ports = instance.ports
-    if instance.cell == "sampler" and switch.kind == "sampling":
+    if instance.cell == "swgroup" and switch.kind == "sampling":
         capacitor, pin = switch.nets
-        return ports["smp"] == switch.phase and ports["in"] == pin and capacitor in (ports["a"], ports["b"])
-    if instance.cell == "sampler" and switch.kind == "bottom":
-        return instance.bottom == switch.nets[0] and switch.nets[1] == GROUND and ports["bot"] == switch.phase
+        return (ports["smp"] == switch.phase and ports["in"] == pin
+                and any(ports[copy] == capacitor and ports[gate] == inverted(switch.name)
+                        for copy, gate in COPY_PORTS))
+    if instance.cell == "swgroup" and switch.kind == "bottom":
+        return ports["bottom"] == switch.nets[0] and switch.nets[1] == GROUND and ports["bot"] == switch.phase
     if instance.cell == "tgate" and switch.kind == "processing":
-        return (ports["a"], ports["b"], ports["phi"]) == (*switch.nets, switch.phase)
+        return (ports["a"], ports["b"], ports["phi"], ports["phib"]) == (*switch.nets, switch.phase,
+                                                                         inverted(switch.name))
     return False
 
 
 def place_switches(graph, instances):
     """The instance that carries each switch of the graph, by switch name.
 
-    Every switch must land on exactly one instance, and every sampler cell must
-    carry its two sampling switches and its bottom-plate switch.
+    Every switch must land on exactly one instance, every switch group must
+    carry its two sampling switches and its bottom-plate switch, and the
+    inverted phase of every transmission gate must come from exactly one driver
+    of its own phase.
     """
     placed = {}
+    drivers = [instance for instance in instances if instance.cell == "driver"]
     for switch in graph.switches():
         if switch.kind not in KINDS:
             raise SchematicError(f"switch {switch.name}: kind {switch.kind} has no cell in the dft4 schematic, "
@@ -191,9 +261,16 @@ def place_switches(graph, instances):
                                  f"{switch.phase}) lands on {len(carriers)} instances"
                                  + (f" ({', '.join(carriers)})" if carriers else "") + ", expected exactly one")
         placed[switch.name] = carriers[0]
+        if switch.kind != "bottom":
+            sources = [one for one in drivers if one.ports["out"] == inverted(switch.name)]
+            if len(sources) != 1 or sources[0].ports["in"] != switch.phase:
+                raise SchematicError(f"switch {switch.name}: its inverted phase {inverted(switch.name)} comes from "
+                                     f"{len(sources)} drivers, expected exactly one driven by {switch.phase}")
     for instance in instances:
+        if instance.cell not in ("swgroup", "tgate"):
+            continue
         carried = sorted(name for name, carrier in placed.items() if carrier == instance.name)
-        wanted = COPIES + 1 if instance.cell == "sampler" else 1
+        wanted = COPIES + 1 if instance.cell == "swgroup" else 1
         if len(carried) != wanted:
             raise SchematicError(f"instance {instance.name}: carries {len(carried)} switches of the graph "
                                  f"({', '.join(carried) or 'none'}), expected {wanted}")
@@ -214,12 +291,15 @@ def pin_list(graph):
 
 
 def schematic_design(graph, sizing, name="dft4"):
-    """Pins and instances of the block, each switch of the graph placed on exactly one instance."""
-    samplers = sampler_instances(graph, sizing)
-    operands = {instance.ports[port] for instance in samplers for port in ("a", "b")}
-    instances = samplers + tgate_instances(graph, sizing, operands)
+    """Pins, instances and array units of the block, each switch of the graph placed on exactly one instance."""
+    units = array_units(graph)
+    groups, tgates, drivers = switch_instances(graph, sizing)
+    ports = array_ports(units)
+    array = Instance(f"x{ARRAY}", ARRAY, {port: port for port in ports},
+                     {"cw": sizing.unit_width, "cl": sizing.unit_length})
+    instances = groups + tgates + drivers + [array]
     placed = place_switches(graph, instances)
-    return Design(name, pin_list(graph), instances, placed)
+    return Design(name, pin_list(graph), instances, units, placed)
 
 
 # xschem text
@@ -234,50 +314,125 @@ def _header(what):
 
 
 def _stub(pin, x, y):
-    """A short wire from a pin outward and the end where its label goes, with the label's rotation."""
-    if abs(pin.x) >= abs(pin.y):
+    """A short wire from a pin outward and the end where its label goes, with the label's rotation.
+
+    Pins on a side of the symbol get a horizontal stub, supply pins on its top
+    and bottom a vertical one.
+    """
+    if pin.x:
         step = STUB if pin.x > 0 else -STUB
         return (x + pin.x, y + pin.y, x + pin.x + step, y + pin.y), 2 if pin.x > 0 else 0
     step = STUB if pin.y > 0 else -STUB
     return (x + pin.x, y + pin.y, x + pin.x, y + pin.y + step), 0
 
 
+def _placed(lines, instance, x, y, pins, counter):
+    sizes = " ".join(f"{key}={_number(instance.parameters[key])}" for key in CELL_PARAMETERS[instance.cell])
+    lines.append(f"C {{{instance.cell}.sym}} {x} {y} 0 0 {{name={instance.name} {sizes}}}")
+    for pin in pins:
+        (x1, y1, x2, y2), rotation = _stub(pin, x, y)
+        net = instance.ports[pin.name]
+        counter.append(net)
+        lines.append(f"N {x1:g} {y1:g} {x2:g} {y2:g} {{lab={net}}}")
+        lines.append(f"C {{devices/lab_pin.sym}} {x2:g} {y2:g} {rotation} 0 {{name=l{len(counter)} lab={net}}}")
+
+
+def _pin_lines(pins, column=PIN_COLUMN):
+    kinds = {"in": "ipin", "out": "opin", "inout": "iopin"}
+    return [f"C {{devices/{kinds[pin.direction]}.sym}} {column} {(number - 1) * PIN_PITCH} 0 0 "
+            f"{{name=p{number} lab={pin.name}}}" for number, pin in enumerate(pins, 1)]
+
+
 def schematic_text(design, folder=XSCHEM):
-    symbols = {cell: cell_pins(cell, folder) for cell in CELL_PARAMETERS}
+    symbols = {cell: cell_pins(cell, folder) for cell in CELL_PORTS}
+    symbols[ARRAY] = array_symbol_pins(design.units)
     lines = _header("schematic") + ["K {}", "V {}", "S {}", "E {}",
              f"T {{generated by {COMMAND}, do not edit by hand}} {PIN_COLUMN} -200 0 0 0.4 0.4 {{}}"]
+    lines += _pin_lines(design.pins)
 
-    # pins
-    kinds = {"in": "ipin", "out": "opin", "inout": "iopin"}
-    for number, pin in enumerate(design.pins, 1):
-        lines.append(f"C {{devices/{kinds[pin.direction]}.sym}} {PIN_COLUMN} {(number - 1) * PIN_PITCH} 0 0 "
-                     f"{{name=p{number} lab={pin.name}}}")
+    # switch groups by bank and wire, each with the drivers of its two gates
+    counter = []
+    cells = {}
+    for instance in design.instances:
+        cells.setdefault(instance.cell, []).append(instance)
+    drivers = {instance.ports["out"]: instance for instance in cells.get("driver", [])}
+    groups = cells.get("swgroup", [])
+    rows = sorted({group.ports["in"] for group in groups}, key=PINS.index)
+    columns = sorted({group.ports["smp"] for group in groups})
+    for group in groups:
+        x = GROUP_ORIGIN[0] + GROUP_PITCH[0] * columns.index(group.ports["smp"])
+        y = GROUP_ORIGIN[1] + GROUP_PITCH[1] * rows.index(group.ports["in"])
+        _placed(lines, group, x, y, symbols["swgroup"], counter)
+        for offset, (_, gate) in zip((-100, 100), COPY_PORTS):
+            _placed(lines, drivers[group.ports[gate]], x + DRIVER_OFFSET, y + offset, symbols["driver"], counter)
 
-    # cells
-    labels = 0
-    samplers = [instance for instance in design.instances if instance.cell == "sampler"]
-    tgates = [instance for instance in design.instances if instance.cell == "tgate"]
-    rows = sorted({instance.ports["in"] for instance in samplers}, key=PINS.index)
-    columns = sorted({instance.ports["smp"] for instance in samplers})
-    positions = {}
-    for instance in samplers:
-        positions[instance.name] = (SAMPLER_ORIGIN[0] + SAMPLER_PITCH[0] * columns.index(instance.ports["smp"]),
-                                    SAMPLER_ORIGIN[1] + SAMPLER_PITCH[1] * rows.index(instance.ports["in"]))
-    for number, instance in enumerate(tgates):
+    # processing gates, each with its driver
+    for number, tgate in enumerate(cells.get("tgate", [])):
         row, column = divmod(number, TGATE_COLUMNS)
-        positions[instance.name] = (TGATE_ORIGIN[0] + TGATE_PITCH[0] * column,
-                                    TGATE_ORIGIN[1] + TGATE_PITCH[1] * row)
-    for instance in samplers + tgates:
-        x, y = positions[instance.name]
-        sizes = " ".join(f"{key}={_number(instance.parameters[key])}" for key in CELL_PARAMETERS[instance.cell])
-        lines.append(f"C {{{instance.cell}.sym}} {x} {y} 0 0 {{name={instance.name} {sizes}}}")
-        for pin in symbols[instance.cell]:
-            (x1, y1, x2, y2), rotation = _stub(pin, x, y)
-            net = instance.ports[pin.name]
-            labels += 1
-            lines.append(f"N {x1:g} {y1:g} {x2:g} {y2:g} {{lab={net}}}")
-            lines.append(f"C {{devices/lab_pin.sym}} {x2:g} {y2:g} {rotation} 0 {{name=l{labels} lab={net}}}")
+        x, y = TGATE_ORIGIN[0] + TGATE_PITCH[0] * column, TGATE_ORIGIN[1] + TGATE_PITCH[1] * row
+        _placed(lines, tgate, x, y, symbols["tgate"], counter)
+        _placed(lines, drivers[tgate.ports["phib"]], x + DRIVER_OFFSET, y, symbols["driver"], counter)
+
+    for array in cells.get(ARRAY, []):
+        _placed(lines, array, *ARRAY_ORIGIN, symbols[ARRAY], counter)
     return "\n".join(lines) + "\n"
+
+
+def array_symbol_pins(units):
+    """Operand pins on the left and bottom-plate pins on the right of the array's symbol."""
+    operands = list(dict.fromkeys(unit.operand for unit in units))
+    bottoms = list(dict.fromkeys(unit.bottom for unit in units))
+    top = -(20 * max(len(operands), len(bottoms)) + 40) // 2
+    pins = [Pin(name, "inout", -120, top + 30 + 20 * number) for number, name in enumerate(operands)]
+    pins += [Pin(name, "inout", 120, top + 30 + 20 * number) for number, name in enumerate(bottoms)]
+    return pins
+
+
+def _array_template(design):
+    array = next(instance for instance in design.instances if instance.cell == ARRAY)
+    sizes = " ".join(f"{key}={_number(array.parameters[key])}" for key in CELL_PARAMETERS[ARRAY])
+    return f'template="name=x1 {sizes}"'
+
+
+def array_schematic_text(design):
+    """The capacitor array: a grid of unit MiMs, top plate on the operand, bottom plate on its bottom net."""
+    lines = _header("schematic") + ["K {type=subcircuit", 'format="@name @pinlist @symname cw=@cw cl=@cl"',
+                                    _array_template(design), "}",
+                                    "V {}", "S {}", "E {}",
+                                    f"T {{generated by {COMMAND}, do not edit by hand}} {PIN_COLUMN} -200 0 0 0.4 0.4 {{}}"]
+    lines += _pin_lines([Pin(port, "inout") for port in design.array_ports()])
+    labels = 0
+    for number, unit in enumerate(design.units):
+        row, column = divmod(number, MIM_COLUMNS)
+        x, y = MIM_PITCH[0] * column, MIM_PITCH[1] * row
+        lines.append(f"C {{{MIM_SYMBOL}}} {x} {y} 0 0 {{name={unit.name} model=cap_mim_m3_1 W=\"'cw'\" "
+                     "L=\"'cl'\" MF=1 spiceprefix=X}")
+        for net, (y1, y2) in ((unit.operand, (y - 30, y - 50)), (unit.bottom, (y + 30, y + 50))):
+            labels += 1
+            lines.append(f"N {x} {y1} {x} {y2} {{lab={net}}}")
+            lines.append(f"C {{devices/lab_pin.sym}} {x} {y2} 0 0 {{name=l{labels} lab={net}}}")
+    return "\n".join(lines) + "\n"
+
+
+def array_symbol_text(design):
+    pins = array_symbol_pins(design.units)
+    rows = max(sum(pin.x < 0 for pin in pins), sum(pin.x > 0 for pin in pins))
+    top, bottom = -(20 * rows + 40) // 2, (20 * rows + 40) // 2
+    lines = _header("symbol") + ["K {type=subcircuit", 'format="@name @pinlist @symname cw=@cw cl=@cl"',
+                                 _array_template(design), "}", "V {}", "S {}", "E {}",
+                                 f"L 4 -100 {top} 100 {top} {{}}", f"L 4 100 {top} 100 {bottom} {{}}",
+                                 f"L 4 100 {bottom} -100 {bottom} {{}}", f"L 4 -100 {bottom} -100 {top} {{}}"]
+    boxes, texts = [], []
+    for pin in pins:
+        inner = -100 if pin.x < 0 else 100
+        lines.append(f"L 4 {pin.x:g} {pin.y:g} {inner} {pin.y:g} {{}}")
+        boxes.append(f"B 5 {pin.x - 2.5:g} {pin.y - 2.5:g} {pin.x + 2.5:g} {pin.y + 2.5:g} "
+                     f"{{name={pin.name} dir={pin.direction}}}")
+        texts.append(f"T {{{pin.name}}} {inner + 5 if pin.x < 0 else inner - 5} {pin.y - 7:g} 0 "
+                     f"{0 if pin.x < 0 else 1} 0.2 0.2 {{}}")
+    texts += [f"T {{@name}} -100 {top - 16} 0 0 0.2 0.2 {{}}", f"T {{@symname}} -100 {bottom + 4} 0 0 0.2 0.2 {{}}",
+              f"T {{generated by {COMMAND}, do not edit by hand}} -100 {bottom + 40} 0 0 0.15 0.15 {{hide=instance}}"]
+    return "\n".join(lines + boxes + texts) + "\n"
 
 
 def symbol_text(design):
@@ -317,14 +472,14 @@ def symbol_text(design):
 
 
 def write_views(folder, graph, sizing, name="dft4", cells=XSCHEM):
-    """Write NAME.sch and NAME.sym into folder, with the cells' symbols read from cells."""
+    """Write NAME.sch, NAME.sym and the array's schematic and symbol into folder, with the cells' symbols read from cells."""
     drawn = schematic_design(graph, sizing, name)
     folder = Path(folder)
-    schematic, symbol = schematic_text(drawn, cells), symbol_text(drawn)
-    paths = (folder / f"{name}.sch", folder / f"{name}.sym")
-    paths[0].write_text(schematic)
-    paths[1].write_text(symbol)
-    return paths
+    texts = {folder / f"{name}.sch": schematic_text(drawn, cells), folder / f"{name}.sym": symbol_text(drawn),
+             folder / f"{ARRAY}.sch": array_schematic_text(drawn), folder / f"{ARRAY}.sym": array_symbol_text(drawn)}
+    for path, text in texts.items():
+        path.write_text(text)
+    return tuple(texts)
 
 
 # netlist check
@@ -394,18 +549,64 @@ def read_subcircuits(path):
     return found
 
 
+def _number_or_none(word):
+    try:
+        return float(word)
+    except ValueError:
+        return None
+
+
+def _array_findings(array, graph, sizing, units):
+    """Where the array's subcircuit departs from one MiM a unit, on its operand and bottom-plate ports."""
+    findings = []
+    if array.ports != array_ports(units):
+        findings.append(f".subckt {ARRAY} has the ports {' '.join(array.ports)}, expected "
+                        f"{' '.join(array_ports(units))}")
+        return findings
+    for other in array.others:
+        findings.append(f"{other} is a device of its own in {ARRAY}, which holds unit MiMs only")
+    wanted = {}
+    for unit in units:
+        wanted[(unit.operand, unit.bottom)] = wanted.get((unit.operand, unit.bottom), 0) + 1
+    found = {}
+    sizes = {"w": "cw", "l": "cl"}
+    values = {"cw": sizing.unit_width, "cl": sizing.unit_length}
+    for call in array.calls:
+        if call.cell != MIM_MODEL or len(call.nets) != 2:
+            findings.append(f"{call.name} in {ARRAY} is a {call.cell} on {len(call.nets)} nets, expected a "
+                            f"{MIM_MODEL} on two")
+            continue
+        found[call.nets] = found.get(call.nets, 0) + 1
+        for key, parameter in sizes.items():
+            word = call.parameters.get(key, "")
+            drawn = values[parameter] if word.strip("'{}") == parameter else _number_or_none(word)
+            if drawn is None or abs(drawn - values[parameter]) > 1e-9 * max(1.0, values[parameter]):
+                findings.append(f"{call.name} in {ARRAY} has {key.upper()}={word or 'nothing'}, the sizing gives "
+                                f"{values[parameter]:g}")
+    for nets in sorted(set(wanted) | set(found)):
+        if wanted.get(nets, 0) != found.get(nets, 0):
+            findings.append(f"{ARRAY} has {found.get(nets, 0)} MiMs from {nets[0]} to {nets[1]}, the graph needs "
+                            f"{wanted.get(nets, 0)}")
+    return findings
+
+
 def netlist_findings(path, graph, sizing, name="dft4", symbol=None):
     """Where the netlist of the block departs from the graph's switch list, the sizing and the symbol.
 
     An empty list means that every switch of the graph is one instance between
-    its own nets with its own phase, that every instance carries the sizing's
-    sizes, and that the ports are the symbol's pins in its order.
+    its own nets with its own phase, that every gate's inverted phase comes
+    from one driver of that phase, that the array holds one MiM for every unit
+    of every operand on its bottom-plate net, that every instance carries the
+    sizing's sizes, and that the ports are the symbol's pins in its order.
     """
     subcircuits = read_subcircuits(path)
-    missing = [cell for cell in (name, *CELL_PORTS) if cell not in subcircuits]
+    missing = [cell for cell in (name, *CELL_PORTS, ARRAY) if cell not in subcircuits]
     if missing:
         return [f"{path}: no .subckt {cell}" for cell in missing]
     top = subcircuits[name]
+    units = array_units(graph)
+    cell_ports = dict(CELL_PORTS)
+    cell_ports[ARRAY] = array_ports(units)
     findings = []
 
     # ports
@@ -413,6 +614,7 @@ def netlist_findings(path, graph, sizing, name="dft4", symbol=None):
         if subcircuits[cell].ports != ports:
             findings.append(f".subckt {cell} has ports {' '.join(subcircuits[cell].ports)}, "
                             f"expected {' '.join(ports)}")
+    findings += _array_findings(subcircuits[ARRAY], graph, sizing, units)
     expected = [pin.name for pin in pin_list(graph)]
     if symbol is not None:
         drawn = [pin.name for pin in read_symbol_pins(symbol)]
@@ -424,55 +626,72 @@ def netlist_findings(path, graph, sizing, name="dft4", symbol=None):
     # calls by cell
     for other in top.others:
         findings.append(f"{other} is a device of its own in {name}, which holds cell instances only")
-    calls = {cell: [] for cell in CELL_PORTS}
+    calls = {cell: [] for cell in cell_ports}
     for call in top.calls:
         if call.cell not in calls:
             findings.append(f"{call.name} is a {call.cell}, which dft4 does not use")
             continue
-        if len(call.nets) != len(CELL_PORTS[call.cell]):
+        if len(call.nets) != len(cell_ports[call.cell]):
             findings.append(f"{call.name} has {len(call.nets)} nets, and a {call.cell} has "
-                            f"{len(CELL_PORTS[call.cell])} ports")
+                            f"{len(cell_ports[call.cell])} ports")
             continue
         calls[call.cell].append(call)
-    ports = {call.name: dict(zip(CELL_PORTS[call.cell], call.nets)) for cell in calls for call in calls[cell]}
+    ports = {call.name: dict(zip(cell_ports[call.cell], call.nets)) for cell in calls for call in calls[cell]}
+
+    # the nets that the array puts each operand and bottom-plate net on
+    if len(calls[ARRAY]) != 1:
+        findings.append(f"{len(calls[ARRAY])} {ARRAY} instances, and dft4 has one")
+    array = ports[calls[ARRAY][0].name] if calls[ARRAY] else {}
+
+    def inverse_from(gate, phase):
+        sources = [call.name for call in calls["driver"] if ports[call.name]["out"] == gate]
+        return len(sources) == 1 and ports[sources[0]]["in"] == phase
 
     # switches
-    groups = _sample_groups(graph)
     switches = graph.switches()
     for switch in switches:
         if switch.kind == "processing":
             carriers = [call.name for call in calls["tgate"]
                         if (ports[call.name]["a"], ports[call.name]["b"], ports[call.name]["phi"])
-                        == (*switch.nets, switch.phase)]
+                        == (*switch.nets, switch.phase) and inverse_from(ports[call.name]["phib"], switch.phase)]
         elif switch.kind == "sampling":
             capacitor, pin = switch.nets
-            carriers = [call.name for call in calls["sampler"]
+            carriers = [call.name for call in calls["swgroup"]
                         if ports[call.name]["in"] == pin and ports[call.name]["smp"] == switch.phase
-                        and capacitor in (ports[call.name]["a"], ports[call.name]["b"])]
+                        and any(ports[call.name][copy] == capacitor
+                                and inverse_from(ports[call.name][gate], switch.phase) for copy, gate in COPY_PORTS)]
         elif switch.kind == "bottom":
-            copies = sorted(groups.get(switch.nets[0], (None, []))[1])
-            carriers = [call.name for call in calls["sampler"]
-                        if ports[call.name]["bot"] == switch.phase
-                        and sorted((ports[call.name]["a"], ports[call.name]["b"])) == copies]
+            carriers = [call.name for call in calls["swgroup"]
+                        if ports[call.name]["bot"] == switch.phase and array.get(switch.nets[0]) is not None
+                        and ports[call.name]["bottom"] == array[switch.nets[0]]]
         else:
             carriers = []
         if len(carriers) != 1:
             findings.append(f"switch {switch.name} ({switch.kind}, {' to '.join(switch.nets)}, {switch.phase}) "
                             f"is carried by {len(carriers)} instances, expected one")
-    counts = {"tgate": sum(switch.kind == "processing" for switch in switches), "sampler": len(groups)}
+    for capacitor in graph.capacitors:
+        if capacitor in array and array[capacitor] != capacitor:
+            findings.append(f"{calls[ARRAY][0].name} puts operand {capacitor} on net {array[capacitor]}")
+    gates = sum(switch.kind in ("processing", "sampling") for switch in switches)
+    counts = {"tgate": sum(switch.kind == "processing" for switch in switches),
+              "swgroup": len(_sample_groups(graph)), "driver": gates}
     for cell, count in counts.items():
         if len(calls[cell]) != count:
             findings.append(f"{len(calls[cell])} {cell} instances, and the graph needs {count}")
     for call in top.calls:
-        if call.name in ports and any(ports[call.name][supply] != supply for supply in SUPPLIES):
+        if call.name in ports and call.cell != ARRAY and any(ports[call.name][supply] != supply
+                                                             for supply in SUPPLIES):
             findings.append(f"{call.name} takes its supplies from "
                             f"{' and '.join(ports[call.name][supply] for supply in SUPPLIES)}")
 
     # sizes
+    sampling, bottom = sizing.switches["sampling"], sizing.switches["bottom"]
     processing, driver = sizing.switches["processing"], sizing.switches["driver"]
-    sizes = {"sampler": sizing.sampler_instance(),
-             "tgate": {"wn": processing["wn"], "wp": processing["wp"], "l": processing["l"],
-                       "wdn": driver["wn"], "wdp": driver["wp"], "ld": driver["l"]}}
+    sizes = {"swgroup": {"wsn": sampling["wn"], "wsp": sampling["wp"], "ls": sampling["l"], "wb": bottom["w"],
+                         "lb": bottom["l"]},
+             "tgate": {"wn": processing["wn"], "wp": processing["wp"], "l": processing["l"]},
+             "driver": {"wn": driver["wn"], "wp": driver["wp"], "l": driver["l"]},
+             ARRAY: {"cw": sizing.unit_width, "cl": sizing.unit_length}}
     for cell in calls:
         for call in calls[cell]:
             if set(call.parameters) != set(sizes[cell]):
@@ -480,10 +699,7 @@ def netlist_findings(path, graph, sizing, name="dft4", symbol=None):
                                 f"{' '.join(sorted(sizes[cell]))}")
                 continue
             for key, value in sizes[cell].items():
-                try:
-                    drawn = float(call.parameters[key])
-                except ValueError:
-                    drawn = None
+                drawn = _number_or_none(call.parameters[key])
                 if drawn is None or abs(drawn - value) > 1e-9 * max(1.0, abs(value)):
                     findings.append(f"{call.name} has {key}={call.parameters[key]}, the sizing gives {value:g}")
     return findings

@@ -134,6 +134,62 @@ def test_missing_netlist_says_how_to_make_it(tmp_path):
         read_cell(tmp_path / "none.spice")
 
 
+# a cell built of subcells reads as its devices
+
+NESTED = """\
+.subckt top a b phi vdd vss w=1 cl=6.55
+XC1 a vss sky130_fd_pr__cap_mim_m3_1 W=6.55 L='cl' MF=1 m=1
+XC2 b vss sky130_fd_pr__cap_mim_m3_1 W=6.55 L=6.55 MF=1 m=1
+x1 a b phi phib vdd vss gate wn='w' wp=3
+x2 phi phib vdd vss inverter
+.ends
+.subckt gate a b phi phib vdd vss wn=0.42 wp=0.84
+XM1 a phi b vss sky130_fd_pr__nfet_01v8 L=0.15 W='wn' nf=1 m=1
+XM2 b phib a vdd sky130_fd_pr__pfet_01v8 L=0.15 W='wp' nf=1 m=1
+.ends
+.subckt inverter in out vdd vss
+XM1 out in vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 m=1
+XM2 out in inner vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 m=1
+XM3 inner in vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 m=1
+.ends
+"""
+
+
+def test_subcells_are_flattened_with_their_parameters(tmp_path):
+    cell = read_cell(write(tmp_path, NESTED), "top", {"w": 2, "cl": 3})
+    switch = cell.switch("a", "b")
+    assert (switch.wn, switch.wp, switch.gates) == (2.0, 3.0, ("phi", "phib"))
+    assert cell.capacitance("a") == pytest.approx(cell.capacitance("b") * 3 / 6.55, rel=0.05)
+    names = {one.name: (one.drain, one.gate, one.source) for one in cell.transistors}
+    assert names["x1.xm1"] == ("a", "phi", "b")
+    assert names["x2.xm2"] == ("phib", "phi", "x2.inner")
+    assert names["x2.xm3"] == ("x2.inner", "phi", "vss")
+
+
+def test_a_subcell_defaults_where_the_call_is_silent(tmp_path):
+    cell = read_cell(write(tmp_path, NESTED.replace(" wn='w' wp=3", "")), "top")
+    assert (cell.switch("a", "b").wn, cell.switch("a", "b").wp) == (0.42, 0.84)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace("wn='w'", "wn='width'"), "wn='width' names no parameter of its caller"),
+    (lambda text: text.replace("wp=3", "wp=3x"), "wp='3x' is neither a number nor a parameter"),
+    (lambda text: text.replace("wp=3", "wq=3"), "sets wq, which gate does not take"),
+    (lambda text: text.replace("x2 phi phib vdd vss inverter", "x2 phi phib vdd inverter"),
+     "x2 gives 3 nets to inverter, which has 4 ports"),
+    (lambda text: text.replace("XM3 inner in vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 m=1",
+                               "x9 in out vdd vss inverter"), "inverter calls itself"),
+])
+def test_a_garbled_subcell_call_fails_with_its_line(tmp_path, change, message):
+    with pytest.raises(NetlistError, match=message):
+        read_cell(write(tmp_path, change(NESTED)), "top")
+
+
+def test_several_subcircuits_need_a_name(tmp_path):
+    with pytest.raises(NetlistError, match="expected exactly one subcircuit, found top, gate, inverter"):
+        read_cell(write(tmp_path, NESTED))
+
+
 # the edge charge against a hand figure: Eq. 4.2 with C_ov equal on both sides
 # leaves -q/6C on C and +q/12C on 2C for an edge charge q per terminal pair
 

@@ -306,9 +306,12 @@ def test_nets_of_the_netlist(netlist_nodes):
     nodes = netlist_nodes
     assert len(nodes.names) == 32 + 16 * 3 + 32
     assert nodes.names[:2] == ("s0_ip1", "s0_ip2")
-    assert nodes.node("bot2_qn") == "xdut.xs2_qn.bottom"
+    assert nodes.node("bot2_qn") == "xdut.bot2_qn"
     assert nodes.node("s3_in2") == "s3_in2"
-    assert sum(name.endswith(".phib") for name in nodes.names) == 32
+    # every net is a net of the top level, which a layout labels
+    assert all(name.count(".") <= 1 for name in nodes.names)
+    assert sum(name.startswith("xdut.phi") and name.endswith("_b") for name in nodes.names) == 32
+    assert sum(name.startswith("xdut.sample_") and name.endswith("_b") for name in nodes.names) == 32
 
 
 UNIT = 190 * FF
@@ -375,9 +378,9 @@ def test_matrix_lines_drive_every_net_and_write_every_state(netlist_nodes):
     elements, control = dft4_noise.matrix_lines(ROOT, sources={"phi1": "vclock1"})
     drives = [line for line in elements if line.startswith("imatrix")]
     assert len(drives) == len(netlist_nodes.names)
-    assert "imatrix33 0 xdut.xs0_ip.bottom dc 0 ac 0" in drives
+    assert "imatrix35 0 xdut.bot0_ip dc 0 ac 0" in drives
     assert "rmatrix1 s0_ip1 matrix_cm 1e+10" in elements
-    assert "rmatrix33 xdut.xs0_ip.bottom 0 1e+12" in elements
+    assert "rmatrix35 xdut.bot0_ip 0 1e+12" in elements
     assert sum(line.startswith("rmatrix") for line in elements) == 32 + 16
     writes = [line.split()[1] for line in control if line.strip().startswith("wrdata")]
     assert writes == [f"matrix_{name}.txt" for name in ORDER]

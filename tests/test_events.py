@@ -329,7 +329,7 @@ def test_swapped_matrix_entries_fail(tmp_path):
 
 def test_a_net_that_the_bench_does_not_drive_fails(tmp_path):
     netlist = (ROOT / "build" / "netlist" / "sampler.spice").read_text()
-    spare = netlist.replace(".ends", "XC5 a spare sky130_fd_pr__cap_mim_m3_1 W='cw' L='cla' MF=1 m=1\n.ends")
+    spare = netlist.replace(".ends", "XC5 a spare sky130_fd_pr__cap_mim_m3_1 W='cw' L='cla' MF=1 m=1\n.ends", 1)
     (tmp_path / "build" / "netlist").mkdir(parents=True)
     (tmp_path / "build" / "netlist" / "sampler.spice").write_text(spare)
     (tmp_path / "blocks").symlink_to(ROOT / "blocks")
@@ -408,7 +408,7 @@ def test_noise_time_constants_take_the_larger_copy(tmp_path, copy):
     assert wide_slow == pytest.approx(1.5 * slow)
 
 
-@pytest.mark.parametrize("device", ["XM1", "XM5"])
+@pytest.mark.parametrize("device", ["XM1", "XM3"])
 def test_noise_time_constants_take_the_weaker_top_switch(tmp_path, device):
     plain = sampler_cell(tmp_path)
     weaker = sampler_cell(tmp_path, lambda text: re.sub(rf"(?m)^({device} .* W=)'wsn'", r"\g<1>0.5", text))

@@ -41,6 +41,7 @@ def calls_of(top, cell):
 def test_committed_views_are_what_the_generator_writes(tmp_path, sizing):
     block = load_block(ROOT / "blocks" / "dft4" / "dft4.yaml", ROOT)
     written = write_views(tmp_path, block.flow_graph(), sizing)
+    assert sorted(path.name for path in written) == ["caparray.sch", "caparray.sym", "dft4.sch", "dft4.sym"]
     for path in written:
         committed = XSCHEM / path.name
         assert committed.read_text() == path.read_text(), f"{committed} is stale; run make dft4-schematic"
@@ -63,61 +64,69 @@ def test_symbol_pins_are_the_plan_table():
 def test_netlist_ports_and_cells(top):
     subcircuits = read_subcircuits(NETLIST)
     assert list(top.ports) == PINS
-    assert subcircuits["sampler"].ports == ("in", "smp", "bot", "a", "b", "vdd", "vss")
-    assert subcircuits["tgate"].ports == ("a", "b", "phi", "vdd", "vss")
-    assert len(calls_of(top, "sampler")) == 16
+    assert subcircuits["swgroup"].ports == ("in", "smp", "smpb1", "smpb2", "bot", "bottom", "a", "b", "vdd", "vss")
+    assert subcircuits["tgate"].ports == ("a", "b", "phi", "phib", "vdd", "vss")
+    assert subcircuits["driver"].ports == ("in", "out", "vdd", "vss")
+    assert subcircuits["caparray"].ports == tuple(PINS[14:46]) + tuple(f"bot{n}_{wire}" for n in range(4)
+                                                                      for wire in WIRES)
+    assert len(calls_of(top, "swgroup")) == 16
     assert len(calls_of(top, "tgate")) == 32
-    assert len(top.calls) == 48
+    assert len(calls_of(top, "driver")) == 64
+    assert len(calls_of(top, "caparray")) == 1
+    assert len(top.calls) == 113
+    assert top.others == []
 
 
-def test_each_processing_switch_is_one_tgate(top):
+def test_each_processing_switch_is_one_tgate_with_its_own_driver(top):
     switches = [switch for switch in dft4().switches() if switch.kind == "processing"]
     assert len(switches) == 32
+    drivers = {call.nets[1]: call.nets for call in calls_of(top, "driver")}
     for switch in switches:
-        nets = (*switch.nets, switch.phase, "vdd", "vss")
+        nets = (*switch.nets, switch.phase, f"{switch.name}_b", "vdd", "vss")
         assert [call.nets for call in calls_of(top, "tgate") if call.nets == nets] == [nets], switch.name
+        assert drivers[f"{switch.name}_b"] == (switch.phase, f"{switch.name}_b", "vdd", "vss")
     assert sorted(call.nets[2] for call in calls_of(top, "tgate")) == ["phi1"] * 16 + ["phi2"] * 16
 
 
-def test_each_sampler_holds_one_wire_of_one_bank(top):
-    samplers = {call.name: call.nets for call in calls_of(top, "sampler")}
-    expected = {f"xs{n}_{wire}": (f"in_{wire}", f"smp{n}", f"bot{n}", f"s{n}_{wire}1", f"s{n}_{wire}2", "vdd", "vss")
+def test_each_switch_group_holds_one_wire_of_one_bank(top):
+    groups = {call.name: call.nets for call in calls_of(top, "swgroup")}
+    expected = {f"xs{n}_{wire}": (f"in_{wire}", f"smp{n}", f"sample_s{n}_{wire}1_b", f"sample_s{n}_{wire}2_b",
+                                  f"bot{n}", f"bot{n}_{wire}", f"s{n}_{wire}1", f"s{n}_{wire}2", "vdd", "vss")
                 for n in range(4) for wire in WIRES}
-    assert samplers == expected
+    assert groups == expected
+    drivers = {call.nets[1]: call.nets[0] for call in calls_of(top, "driver")}
+    for nets in groups.values():
+        assert drivers[nets[2]] == drivers[nets[3]] == nets[1]
 
 
-def test_sampling_and_bottom_switches_land_on_one_sampler_each(top):
-    graph = dft4()
-    samplers = [dict(zip(("in", "smp", "bot", "a", "b"), call.nets)) for call in calls_of(top, "sampler")]
-    for switch in graph.switches():
-        if switch.kind == "sampling":
-            capacitor, pin = switch.nets
-            found = [one for one in samplers
-                     if one["in"] == pin and one["smp"] == switch.phase and capacitor in (one["a"], one["b"])]
-        elif switch.kind == "bottom":
-            # bottom net bot{n}_{wire} holds s{n}_{wire}1 and s{n}_{wire}2
-            bank, wire = switch.nets[0][3:].split("_")
-            found = [one for one in samplers if one["bot"] == switch.phase == f"bot{bank}"
-                     and (one["a"], one["b"]) == (f"s{bank}_{wire}1", f"s{bank}_{wire}2")]
-        else:
-            continue
-        assert len(found) == 1, switch.name
+def test_the_array_holds_two_units_an_operand_on_its_bottom_net():
+    array = read_subcircuits(NETLIST)["caparray"]
+    assert array.others == []
+    pairs = sorted(call.nets for call in array.calls)
+    assert pairs == sorted((f"s{n}_{wire}{copy}", f"bot{n}_{wire}") for n in range(4) for wire in WIRES
+                           for copy in (1, 2) for _ in range(2))
+    assert {(call.parameters["w"], call.parameters["l"]) for call in array.calls} == {("'cw'", "'cl'")}
+
+
+def test_every_net_that_a_bench_drives_is_a_top_level_net(top):
+    subcircuits = read_subcircuits(NETLIST)
+    for cell in ("swgroup", "tgate", "driver", "caparray"):
+        for call in subcircuits[cell].calls:
+            assert all(net in subcircuits[cell].ports for net in call.nets), (cell, call.name)
 
 
 def test_every_instance_carries_the_sizing(top):
     data = yaml.safe_load(SIZING.read_text())
     switches = data["switches"]
-    sampler = {"cw": data["unit_capacitor"]["w"], "cla": data["unit_capacitor"]["l"],
-               "clb": data["unit_capacitor"]["l"], "wsn": switches["sampling"]["wn"],
-               "wsp": switches["sampling"]["wp"], "ls": switches["sampling"]["l"], "wdn": switches["driver"]["wn"],
-               "wdp": switches["driver"]["wp"], "ld": switches["driver"]["l"], "wb": switches["bottom"]["w"],
-               "lb": switches["bottom"]["l"]}
-    tgate = {"wn": switches["processing"]["wn"], "wp": switches["processing"]["wp"],
-             "l": switches["processing"]["l"], "wdn": switches["driver"]["wn"], "wdp": switches["driver"]["wp"],
-             "ld": switches["driver"]["l"]}
-    for cell, sizes in (("sampler", sampler), ("tgate", tgate)):
+    sizes = {"swgroup": {"wsn": switches["sampling"]["wn"], "wsp": switches["sampling"]["wp"],
+                         "ls": switches["sampling"]["l"], "wb": switches["bottom"]["w"], "lb": switches["bottom"]["l"]},
+             "tgate": {"wn": switches["processing"]["wn"], "wp": switches["processing"]["wp"],
+                       "l": switches["processing"]["l"]},
+             "driver": {"wn": switches["driver"]["wn"], "wp": switches["driver"]["wp"], "l": switches["driver"]["l"]},
+             "caparray": {"cw": data["unit_capacitor"]["w"], "cl": data["unit_capacitor"]["l"]}}
+    for cell, wanted in sizes.items():
         for call in calls_of(top, cell):
-            assert {key: float(value) for key, value in call.parameters.items()} == sizes, call.name
+            assert {key: float(value) for key, value in call.parameters.items()} == wanted, call.name
 
 
 def test_netlist_check_finds_nothing_in_the_built_netlist(sizing):
@@ -127,25 +136,39 @@ def test_netlist_check_finds_nothing_in_the_built_netlist(sizing):
 # the netlist check on broken copies
 
 BROKEN = [
-    ("xphi1_s0_ip1_s2_ip1 s0_ip1 s2_ip1 phi1", "xphi1_s0_ip1_s2_ip1 s0_ip1 s2_ip1 phi2",
-     "switch phi1_s0_ip1_s2_ip1 (processing, s0_ip1 to s2_ip1, phi1) is carried by 0 instances"),
-    ("xphi2_s0_ip1_s1_ip1 s0_ip1 s1_ip1 phi2 vdd vss tgate wn=0.42",
-     "xphi2_s0_ip1_s1_ip1 s0_ip1 s1_ip1 phi2 vdd vss tgate wn=0.105",
+    ("xphi1_s0_in1_s2_in1 s0_in1 s2_in1 phi1", "xphi1_s0_in1_s2_in1 s0_in1 s2_in1 phi2",
+     "switch phi1_s0_in1_s2_in1 (processing, s0_in1 to s2_in1, phi1) is carried by 0 instances"),
+    ("xphi2_s0_ip1_s1_ip1 s0_ip1 s1_ip1 phi2 phi2_s0_ip1_s1_ip1_b vdd vss tgate wn=0.42",
+     "xphi2_s0_ip1_s1_ip1 s0_ip1 s1_ip1 phi2 phi2_s0_ip1_s1_ip1_b vdd vss tgate wn=0.105",
      "xphi2_s0_ip1_s1_ip1 has wn=0.105, the sizing gives 0.42"),
-    ("xs2_qn in_qn smp2 bot2 s2_qn1 s2_qn2", "xs2_qn in_qn smp3 bot2 s2_qn1 s2_qn2",
+    ("xs2_qn in_qn smp2 sample_s2_qn1_b", "xs2_qn in_qn smp3 sample_s2_qn1_b",
      "switch sample_s2_qn1 (sampling, s2_qn1 to in_qn, smp2) is carried by 0 instances"),
-    ("xs1_ip in_ip smp1 bot1 s1_ip1 s1_ip2", "xs1_ip in_ip smp1 bot0 s1_ip1 s1_ip2",
+    ("xs1_ip in_ip smp1 sample_s1_ip1_b sample_s1_ip2_b bot1", "xs1_ip in_ip smp1 sample_s1_ip1_b sample_s1_ip2_b bot0",
      "switch bottom_bot1_ip (bottom, bot1_ip to vss, bot1) is carried by 0 instances"),
-    ("xs0_in in_in smp0 bot0 s0_in1 s0_in2 vdd vss", "xs0_in in_in smp0 bot0 s0_in1 s0_in2 vdd vdd",
-     "xs0_in takes its supplies from vdd and vdd"),
+    ("s0_in1 s0_in2 vdd vss swgroup", "s0_in1 s0_in2 vdd vdd swgroup", "xs0_in takes its supplies from vdd and vdd"),
     (".subckt dft4 in_ip in_in", ".subckt dft4 in_in in_ip", ".subckt dft4 has the ports in_in in_ip"),
-    ("xphi1_s1_qn2_s3_qp2 s1_qn2 s3_qp2 phi1 vdd vss tgate wn=0.42 wp=0.84 l=0.15 wdn=0.42 wdp=0.84 ld=0.15\n", "",
+    ("xphi1_s1_qn2_s3_qp2 s1_qn2 s3_qp2 phi1 phi1_s1_qn2_s3_qp2_b vdd vss tgate wn=0.42 wp=0.84 l=0.15\n", "",
      "31 tgate instances, and the graph needs 32"),
-    ("xphi1_s1_qn1_s3_qn1 s1_qn1 s3_qn1 phi1 vdd vss tgate", "xphi1_s1_qn1_s3_qn1 s1_qn1 s3_qn1 phi1 vdd vss share2",
+    ("xphi1_s1_qn1_s3_qn1 s1_qn1 s3_qn1 phi1 phi1_s1_qn1_s3_qn1_b vdd vss tgate",
+     "xphi1_s1_qn1_s3_qn1 s1_qn1 s3_qn1 phi1 phi1_s1_qn1_s3_qn1_b vdd vss share2",
      "xphi1_s1_qn1_s3_qn1 is a share2, which dft4 does not use"),
-    ("xphi1_s1_qp1_s3_qp1 s1_qp1 s3_qp1 phi1 vdd vss tgate", "xphi1_s1_qp1_s3_qp1 s1_qp1 s3_qp1 phi1 vdd tgate",
-     "xphi1_s1_qp1_s3_qp1 has 4 nets, and a tgate has 5 ports"),
+    ("xphi1_s1_qp1_s3_qp1 s1_qp1 s3_qp1 phi1 phi1_s1_qp1_s3_qp1_b vdd vss tgate",
+     "xphi1_s1_qp1_s3_qp1 s1_qp1 s3_qp1 phi1 phi1_s1_qp1_s3_qp1_b vdd tgate",
+     "xphi1_s1_qp1_s3_qp1 has 5 nets, and a tgate has 6 ports"),
     ("xs0_ip in_ip", "cextra s0_ip1 vss 1f\nxs0_ip in_ip", "cextra is a device of its own in dft4"),
+    # a gate whose inverted phase comes from a driver of the other phase
+    ("xd_phi1_s0_ip1_s2_ip1 phi1 ", "xd_phi1_s0_ip1_s2_ip1 phi2 ",
+     "switch phi1_s0_ip1_s2_ip1 (processing, s0_ip1 to s2_ip1, phi1) is carried by 0 instances"),
+    ("xd_sample_s1_qp2 smp1 ", "xd_sample_s1_qp2 smp2 ",
+     "switch sample_s1_qp2 (sampling, s1_qp2 to in_qp, smp1) is carried by 0 instances"),
+    ("xd_phi2_s0_ip1_s1_ip1 phi2 phi2_s0_ip1_s1_ip1_b vdd vss driver wn=0.42 wp=0.84 l=0.15\n", "",
+     "63 driver instances, and the graph needs 64"),
+    # the array
+    ("XC13 s0_qn1 bot0_qn sky130_fd_pr__cap_mim_m3_1 W='cw' L='cl'",
+     "XC13 s0_qn1 bot0_qn sky130_fd_pr__cap_mim_m3_1 W='cw' L=3.45", "xc13 in caparray has L=3.45, the sizing gives 6.9"),
+    ("XC13 s0_qn1 bot0_qn", "XC13 s0_qn1 bot0_qp", "caparray has 1 MiMs from s0_qn1 to bot0_qn, the graph needs 2"),
+    ("XC13 s0_qn1 bot0_qn sky130_fd_pr__cap_mim_m3_1 W='cw' L='cl' MF=1 m=1\n", "",
+     "caparray has 1 MiMs from s0_qn1 to bot0_qn, the graph needs 2"),
 ]
 
 
@@ -161,7 +184,7 @@ def test_netlist_check_finds_a_broken_copy(tmp_path, sizing, old, new, finding):
 
 @pytest.mark.parametrize("width, flagged", [("0.42000000001", False), ("0.4200001", True), ("0.4199999", True)])
 def test_netlist_check_width_tolerance(tmp_path, sizing, width, flagged):
-    old = "xphi1_s0_in1_s2_in1 s0_in1 s2_in1 phi1 vdd vss tgate wn=0.42 "
+    old = "xphi1_s0_in1_s2_in1 s0_in1 s2_in1 phi1 phi1_s0_in1_s2_in1_b vdd vss tgate wn=0.42 "
     path = tmp_path / "dft4.spice"
     path.write_text(NETLIST.read_text().replace(old, old.replace("wn=0.42", f"wn={width}")))
     findings = netlist_findings(path, dft4(), sizing)
@@ -201,7 +224,8 @@ def test_missing_netlist_says_how_to_make_it(tmp_path, sizing):
 def test_netlist_without_the_cells(tmp_path, sizing):
     path = tmp_path / "dft4.spice"
     path.write_text(NETLIST.read_text().split("* expanding")[0])
-    assert netlist_findings(path, dft4(), sizing) == [f"{path}: no .subckt sampler", f"{path}: no .subckt tgate"]
+    assert netlist_findings(path, dft4(), sizing) == [f"{path}: no .subckt {cell}"
+                                                      for cell in ("swgroup", "tgate", "driver", "caparray")]
 
 
 # inputs the generator refuses
@@ -246,7 +270,7 @@ class ExtraSwitch(FlowGraph):
     (Switch("phi1_reset_s0_ip1", "reset", ("s0_ip1", "vcm"), "phi1"),
      "switch phi1_reset_s0_ip1: kind reset has no cell in the dft4 schematic"),
     (Switch("phi3_s0_ip1_side", "processing", ("s0_ip1", "side"), "phi3"),
-     "switch phi3_s0_ip1_side: net side is no operand capacitor of a sampler cell"),
+     "switch phi3_s0_ip1_side: net side is no operand capacitor of the array"),
     (Switch("sample_s0_ip1", "sampling", ("s0_ip1", "in_ip"), "smp7"),
      r"switch sample_s0_ip1 \(sampling, s0_ip1 to in_ip, smp7\) lands on 0 instances, expected exactly one"),
     (Switch("phi1_s0_ip1_s2_ip1", "processing", ("s0_ip1", "s2_ip1"), "phi1"),
@@ -258,16 +282,25 @@ def test_a_switch_the_generator_cannot_place(tmp_path, sizing, switch, message):
     assert list(tmp_path.iterdir()) == []
 
 
-def test_three_copies_do_not_fit_a_sampler(tmp_path, sizing):
+def test_three_copies_do_not_fit_a_switch_group(tmp_path, sizing):
     graph = FlowGraph()
     ComplexBuilder(graph).sample("x0", 0, "s0", "bot0", 2.0, copies=3)
     with pytest.raises(SchematicError, match="bottom net bot0_ip holds 3 capacitors .* exactly 2 copies"):
         write_views(tmp_path, graph, sizing)
+    assert list(tmp_path.iterdir()) == []
 
 
-def test_a_capacitor_of_other_size_does_not_fit_a_sampler(tmp_path, sizing):
-    with pytest.raises(SchematicError, match="capacitor s0_ip1 is 3 units, and the sampler cell draws 2 units"):
-        write_views(tmp_path, dft4(size=3.0), sizing)
+def test_the_array_draws_every_unit_of_a_larger_capacitor(tmp_path, sizing):
+    design = schematic.schematic_design(dft4(size=3.0), sizing)
+    assert len(design.units) == 96
+    assert sum(unit.operand == "s2_qn2" and unit.bottom == "bot2_qn" for unit in design.units) == 3
+
+
+def test_a_capacitor_of_part_units_is_refused(tmp_path, sizing):
+    with pytest.raises(SchematicError, match="capacitor s0_ip1 is 2.5 units, and the capacitor array draws whole "
+                                             "units"):
+        write_views(tmp_path, dft4(size=2.5), sizing)
+    assert list(tmp_path.iterdir()) == []
 
 
 def test_a_stealing_capacitor_has_no_cell(tmp_path, sizing):
@@ -278,12 +311,12 @@ def test_a_stealing_capacitor_has_no_cell(tmp_path, sizing):
 
 
 def test_cell_symbol_with_other_pins_is_refused(tmp_path):
-    text = (XSCHEM / "sampler.sym").read_text()
-    (tmp_path / "sampler.sym").write_text(text.replace("name=a dir", "name=x dir").replace("name=b dir", "name=a dir")
+    text = (XSCHEM / "swgroup.sym").read_text()
+    (tmp_path / "swgroup.sym").write_text(text.replace("name=a dir", "name=x dir").replace("name=b dir", "name=a dir")
                                           .replace("name=x dir", "name=b dir"))
-    with pytest.raises(SchematicError, match=r"sampler.sym: pins: expected in smp bot a b vdd vss, "
-                                             "found in smp bot b a vdd vss"):
-        cell_pins("sampler", tmp_path)
+    with pytest.raises(SchematicError, match=r"swgroup.sym: pins: expected in smp smpb1 smpb2 bot bottom a b vdd "
+                                             "vss, found in smp smpb1 smpb2 bot bottom b a vdd vss"):
+        cell_pins("swgroup", tmp_path)
 
 
 @pytest.mark.parametrize("line, message", [

@@ -2,8 +2,8 @@ v {xschem version=3.4.5 file_version=1.2
 }
 G {}
 K {type=subcircuit
-format="@name @pinlist @symname wn=@wn wp=@wp l=@l wdn=@wdn wdp=@wdp ld=@ld"
-template="name=x1 wn=0.42 wp=0.84 l=0.15 wdn=0.42 wdp=0.84 ld=0.15"
+format="@name @pinlist @symname wn=@wn wp=@wp l=@l"
+template="name=x1 wn=0.42 wp=0.84 l=0.15"
 }
 V {}
 S {}
@@ -44,60 +44,17 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-N 120 190 120 210 {lab=b}
-C {devices/lab_pin.sym} 120 210 0 0 {name=l5 lab=b}
+N 120 130 120 110 {lab=a}
+C {devices/lab_pin.sym} 120 110 0 0 {name=l5 lab=a}
 N 80 160 60 160 {lab=phib}
 C {devices/lab_pin.sym} 60 160 0 0 {name=l6 lab=phib}
-N 120 130 120 110 {lab=a}
-C {devices/lab_pin.sym} 120 110 0 0 {name=l7 lab=a}
+N 120 190 120 210 {lab=b}
+C {devices/lab_pin.sym} 120 210 0 0 {name=l7 lab=b}
 N 120 160 140 160 {lab=vdd}
 C {devices/lab_pin.sym} 140 160 2 0 {name=l8 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=M3
-L="'ld'"
-W="'wdp'"
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-N 420 30 420 50 {lab=phib}
-C {devices/lab_pin.sym} 420 50 0 0 {name=l9 lab=phib}
-N 380 0 360 0 {lab=phi}
-C {devices/lab_pin.sym} 360 0 0 0 {name=l10 lab=phi}
-N 420 -30 420 -50 {lab=vdd}
-C {devices/lab_pin.sym} 420 -50 0 0 {name=l11 lab=vdd}
-N 420 0 440 0 {lab=vdd}
-C {devices/lab_pin.sym} 440 0 2 0 {name=l12 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 400 160 0 0 {name=M4
-L="'ld'"
-W="'wdn'"
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-N 420 130 420 110 {lab=phib}
-C {devices/lab_pin.sym} 420 110 0 0 {name=l13 lab=phib}
-N 380 160 360 160 {lab=phi}
-C {devices/lab_pin.sym} 360 160 0 0 {name=l14 lab=phi}
-N 420 190 420 210 {lab=vss}
-C {devices/lab_pin.sym} 420 210 0 0 {name=l15 lab=vss}
-N 420 160 440 160 {lab=vss}
-C {devices/lab_pin.sym} 440 160 2 0 {name=l16 lab=vss}
 C {devices/iopin.sym} -200 -100 0 0 {name=p1 lab=a}
 C {devices/iopin.sym} -200 -60 0 0 {name=p2 lab=b}
 C {devices/ipin.sym} -200 -20 0 0 {name=p3 lab=phi}
-C {devices/iopin.sym} -200 20 0 0 {name=p4 lab=vdd}
-C {devices/iopin.sym} -200 60 0 0 {name=p5 lab=vss}
+C {devices/ipin.sym} -200 20 0 0 {name=p4 lab=phib}
+C {devices/iopin.sym} -200 60 0 0 {name=p5 lab=vdd}
+C {devices/iopin.sym} -200 100 0 0 {name=p6 lab=vss}
