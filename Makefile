@@ -7,11 +7,10 @@ PYTHON ?= python3
 ifndef PDK_ROOT
 $(error PDK_ROOT must point at the folder that holds sky130A)
 endif
-MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 BLOCK := blocks/dft4
 
-.PHONY: dft4 test install netlists layouts pytest check signoff sizing sampler-table dft4-schematic tone-bench settle-bench clean
+.PHONY: dft4 test install netlists layouts cell-sizes pytest check signoff sizing sampler-table dft4-schematic tone-bench settle-bench clean
 
 dft4: install netlists layouts signoff
 
@@ -40,18 +39,28 @@ CELL_VIEWS = $(patsubst %,$(BLOCK)/xschem/%,$(addsuffix .sch,$(1)) $(addsuffix .
 build/netlist/sampler.spice: $(call CELL_VIEWS,swgroup driver)
 build/netlist/dft4.spice: $(call CELL_VIEWS,swgroup tgate driver caparray)
 
-# magic exits 0 even when its script fails, so only a fresh file counts
-build/share2/devices.gds: $(BLOCK)/mag/share2_devices.tcl $(BLOCK)/share2.yaml
-	@mkdir -p build/share2
-	@rm -f $@
-	SIZES=$(BLOCK)/share2.yaml OUTDIR=build/share2 magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
-	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
+# The layout scripts draw their devices with Magic through diasc/drawing.py, which holds
+# the scripts to a fresh GDS. They import diasc from this tree, installed or not.
+DRAWING := diasc/drawing.py $(BLOCK)/mag/devices.tcl
+LAYOUT_PYTHON = PYTHONPATH=$(CURDIR)$${PYTHONPATH:+:$$PYTHONPATH} $(PYTHON)
 
-build/gds/share2.gds: $(BLOCK)/layout/share2.py build/share2/devices.gds $(BLOCK)/share2.yaml
-	@mkdir -p build/gds
-	$(PYTHON) $< --sizes $(BLOCK)/share2.yaml --devices build/share2/devices.gds --out $@
+build/gds/share2.gds: $(BLOCK)/layout/share2.py $(BLOCK)/share2.yaml $(DRAWING)
+	$(LAYOUT_PYTHON) $< --sizes $(BLOCK)/share2.yaml --work build/share2 --out $@
 
-layouts: build/gds/share2.gds
+SWITCH_CELLS := driver tgate swgroup
+$(SWITCH_CELLS:%=build/gds/%.gds): build/gds/%.gds: $(BLOCK)/layout/%.py $(BLOCK)/sizing.yaml $(DRAWING)
+	$(LAYOUT_PYTHON) $< --sizing $(BLOCK)/sizing.yaml --work build/$* --out $@
+
+# the sampler test cell draws its switch group with swgroup.py and places the drawn driver
+build/gds/sampler.gds: $(BLOCK)/layout/sampler.py $(BLOCK)/layout/swgroup.py build/gds/driver.gds $(BLOCK)/sizing.yaml $(DRAWING)
+	$(LAYOUT_PYTHON) $< --sizing $(BLOCK)/sizing.yaml --driver build/gds/driver.gds --work build/sampler --out $@
+
+layouts: build/gds/share2.gds $(SWITCH_CELLS:%=build/gds/%.gds) build/gds/sampler.gds
+
+# the switch cells at the sizing and at three study widths, each run through signoff drc and lvs;
+# the table is committed as doc/switch_cells.rst
+cell-sizes: $(SWITCH_CELLS:%=build/netlist/%.spice)
+	time $(LAYOUT_PYTHON) $(BLOCK)/layout/cell_sizes.py
 
 # the dft4 schematic and symbol from the flow graph and the sizing, both committed
 dft4-schematic:

@@ -1,28 +1,11 @@
 #!/usr/bin/env python3
 import argparse
+from pathlib import Path
 
 import klayout.db as db
-import yaml
 
-GRID = 0.005
-
-LAYERS = {
-    "nwell": (64, 20),
-    "diff": (65, 20),
-    "tap": (65, 44),
-    "poly": (66, 20),
-    "nsdm": (93, 44),
-    "met1": (68, 20),
-    "via1": (68, 44),
-    "met2": (69, 20),
-    "via2": (69, 44),
-    "met3": (70, 20),
-    "via3": (70, 44),
-    "met4": (71, 20),
-    "capm": (89, 44),
-    "boundary": (235, 4),
-}
-LABELS = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
+from diasc.drawing import (VIAS, Capacitor, Drawing, Transistor, check_size, finish, generate,
+                           mim, mosfet, read_sizes, run, size, snap)
 
 # capacitor array
 COLUMNS = 6
@@ -47,120 +30,35 @@ ROUTE_WIDTH = 0.2
 ARM_WIDTH = 0.6
 DROP_WIDTH = 0.3
 
-# cut size and pad size on the metal below and above
-VIAS = {
-    1: ("via1", 0.15, 0.32, 0.40),
-    2: ("via2", 0.20, 0.40, 0.50),
-    3: ("via3", 0.20, 0.50, 0.50),
-}
-
-
-def snap(value):
-    return round(value / GRID) * GRID
-
-
-def box_size(center_x, center_y, width, height):
-    return db.DBox(center_x - width / 2, center_y - height / 2,
-                   center_x + width / 2, center_y + height / 2)
-
-
-class Drawing:
-    def __init__(self, layout, cell):
-        self.layout = layout
-        self.cell = cell
-
-    def shapes(self, name):
-        return self.cell.shapes(self.layout.layer(*LAYERS[name]))
-
-    def box(self, name, left, bottom, right, top):
-        self.shapes(name).insert(db.DBox(snap(min(left, right)), snap(min(bottom, top)),
-                                         snap(max(left, right)), snap(max(bottom, top))))
-
-    def rect(self, name, rect):
-        self.box(name, rect.left, rect.bottom, rect.right, rect.top)
-
-    def stack(self, x, y, lower, upper):
-        for level in range(lower, upper):
-            cut, size, below, above = VIAS[level]
-            self.rect(f"met{level}", box_size(x, y, below, below))
-            self.rect(cut, box_size(x, y, size, size))
-            self.rect(f"met{level + 1}", box_size(x, y, above, above))
-
-    def label(self, name, text, x, y):
-        layer = self.layout.layer(*LABELS[name])
-        self.cell.shapes(layer).insert(db.DText(text, db.DTrans(snap(x), snap(y))))
-
-
-def cell_boxes(layout, cell, name, trans=db.DCplxTrans()):
-    layer = layout.layer(*LAYERS[name])
-    return [trans * shape.dbox for shape in cell.shapes(layer).each()]
-
-
-class Capacitor:
-    def __init__(self, layout, cell):
-        self.cell = cell
-        self.plate = cell_boxes(layout, cell, "met3")[0]
-        self.capm = cell_boxes(layout, cell, "capm")[0]
-        metal = cell_boxes(layout, cell, "met4")
-        self.top = next(m for m in metal if m.overlaps(self.capm))
-        self.strip = next(m for m in metal if not m.overlaps(self.capm))
-        self.metal = self.top + self.strip
-
-
-# a generated mosfet turned by 90 degrees, gate along x
-class Transistor:
-    def __init__(self, layout, cell, left, center_y):
-        turn = db.DCplxTrans(1, 90, False, 0, 0)
-        frame = turn * cell.dbbox()
-        diff = cell_boxes(layout, cell, "diff", turn)[0]
-        self.trans = db.DCplxTrans(1, 90, False, snap(left - frame.left),
-                                   snap(center_y - diff.center().y))
-        self.cell = cell
-        self.frame = self.trans * cell.dbbox()
-        self.diff = cell_boxes(layout, cell, "diff", self.trans)[0]
-        poly = cell_boxes(layout, cell, "poly", self.trans)
-        self.width = self.diff.width()
-        self.length = next(p for p in poly if p.overlaps(self.diff)).height()
-        metal = cell_boxes(layout, cell, "met1", self.trans)
-        strips = sorted((m for m in metal if m.overlaps(self.diff)), key=lambda m: m.center().y)
-        self.bottom_strip, self.top_strip = strips
-        self.gate = next(m for m in metal if m not in strips
-                         and any(m.overlaps(p) for p in poly))
-        self.ring = next(m for m in metal if m not in strips and m != self.gate)
-        self.nsdm = db.DBox()
-        for implant in cell_boxes(layout, cell, "nsdm", self.trans):
-            self.nsdm += implant
-
-    def gate_via(self):
-        half = VIAS[1][2] / 2
-        if self.gate.center().x > self.diff.center().x:
-            return self.gate.left + half, self.gate.center().y
-        return self.gate.right - half, self.gate.center().y
-
 
 def main():
-    parser = argparse.ArgumentParser()
+    parser = argparse.ArgumentParser(description="draws the share2 cell")
     parser.add_argument("--sizes", required=True)
-    parser.add_argument("--devices", required=True)
     parser.add_argument("--out", required=True)
+    parser.add_argument("--work", default="build/share2", help="folder for the device cells")
     args = parser.parse_args()
 
-    with open(args.sizes) as handle:
-        sizes = yaml.safe_load(handle)
+    sizes = read_sizes(args.sizes)
 
-    layout = db.Layout()
-    layout.read(args.devices)
-    container = layout.cell("share2_devices")
+    def sized(key):
+        return size(sizes, args.sizes, key)
+
+    # Gate contacts and ring metal sit on opposite ends, so the layout can
+    # reach the gate from one side and the body from the other.
+    devices = [
+        mim("share2_cap", sized("unit_cap.w"), sized("unit_cap.l")),
+        mosfet("share2_switch_n", "n", sized("switch.wn"), sized("switch.l"), gate="right", ring="left"),
+        mosfet("share2_switch_p", "p", sized("switch.wp"), sized("switch.l"), gate="left", ring="right"),
+        mosfet("share2_driver_p", "p", sized("driver.wp"), sized("driver.l"), gate="right", ring="left"),
+        mosfet("share2_driver_n", "n", sized("driver.wn"), sized("driver.l"), gate="left", ring="right"),
+    ]
+    layout = generate(devices, Path(args.work) / "devices.gds", top="share2_devices")
     top = layout.create_cell("share2")
     draw = Drawing(layout, top)
 
-    def check(cell, key, drawn, wanted):
-        if abs(drawn - wanted) > GRID / 2:
-            raise SystemExit(f"{cell} has {key} {drawn:.3f}, the sizes ask for {wanted}")
-
     unit = Capacitor(layout, layout.cell("share2_cap"))
-    check("share2_cap", "w", unit.capm.width(), sizes["unit_cap"]["w"])
-    check("share2_cap", "l", unit.capm.height(), sizes["unit_cap"]["l"])
+    check_size("share2_cap", "w", unit.capm.width(), sized("unit_cap.w"))
+    check_size("share2_cap", "l", unit.capm.height(), sized("unit_cap.l"))
 
     # capacitor array
     pitch_x = unit.plate.width()
@@ -197,22 +95,21 @@ def main():
 
     # transistor column
     left = sheet.right + DEVICE_MARGIN
-    devices = {}
+    placed = {}
     for name, group, width, gap in (("switch_n", "switch", "wn", SWITCH_GAP),
                                     ("switch_p", "switch", "wp", 0.0),
                                     ("driver_p", "driver", "wp", DRIVER_GAP),
                                     ("driver_n", "driver", "wn", 0.0)):
         cell = f"share2_{name}"
         device = Transistor(layout, layout.cell(cell), left, center_y)
-        check(cell, "w", device.width, sizes[group][width])
-        check(cell, "l", device.length, sizes[group]["l"])
-        top.insert(db.DCellInstArray(device.cell.cell_index(), device.trans))
-        devices[name] = device
+        check_size(cell, "w", device.width, sized(f"{group}.{width}"))
+        check_size(cell, "l", device.length, sized(f"{group}.l"))
+        placed[name] = draw.place(device)
         left = device.frame.right + gap
-    switch_n = devices["switch_n"]
-    switch_p = devices["switch_p"]
-    driver_p = devices["driver_p"]
-    driver_n = devices["driver_n"]
+    switch_n = placed["switch_n"]
+    switch_p = placed["switch_p"]
+    driver_p = placed["driver_p"]
+    driver_n = placed["driver_n"]
 
     # close the n+ tap implant gap in the shared pfet well
     draw.box("nsdm", switch_p.nsdm.right, max(switch_p.nsdm.bottom, driver_p.nsdm.bottom),
@@ -265,17 +162,12 @@ def main():
     for x, y in ((phi_x, phi_y), (phib_x, phib_y), (driver_x, center_y), (drain_x, drain_y)):
         draw.stack(x, y, 1, 2)
 
-    def route(points):
-        for (x1, y1), (x2, y2) in zip(points, points[1:]):
-            draw.box("met2", min(x1, x2) - ROUTE_WIDTH / 2, min(y1, y2) - ROUTE_WIDTH / 2,
-                     max(x1, x2) + ROUTE_WIDTH / 2, max(y1, y2) + ROUTE_WIDTH / 2)
-
     phi_route_y = center_y + PHI_ROUTE_OFFSET
     phib_route_y = center_y + PHIB_ROUTE_OFFSET
-    route([(phi_x, phi_y), (phi_x, phi_route_y),
-           (driver_x, phi_route_y), (driver_x, center_y)])
-    route([(phib_x, phib_y), (phib_x, phib_route_y),
-           (drain_x, phib_route_y), (drain_x, drain_y)])
+    draw.route("met2", [(phi_x, phi_y), (phi_x, phi_route_y),
+                        (driver_x, phi_route_y), (driver_x, center_y)], ROUTE_WIDTH)
+    draw.route("met2", [(phib_x, phib_y), (phib_x, phib_route_y),
+                        (drain_x, phib_route_y), (drain_x, drain_y)], ROUTE_WIDTH)
     draw.label("met2", "phi", (phi_x + driver_x) / 2, phi_route_y)
 
     # vdd spine between the pfet rings, with the driver pfet source
@@ -299,14 +191,8 @@ def main():
         draw.stack(device.ring.center().x, center_y, 1, 3)
     draw.label("met3", "vss", (sheet.right + switch_n.frame.left) / 2, center_y)
 
-    # one boundary for the whole cell, none inside it
-    layout.delete_cell(container.cell_index())
-    boundary = layout.layer(*LAYERS["boundary"])
-    for cell in layout.each_cell():
-        cell.shapes(boundary).clear()
-    draw.rect("boundary", top.dbbox())
-    top.write(args.out)
+    finish(layout, top, args.out, container="share2_devices")
 
 
 if __name__ == "__main__":
-    main()
+    run(main)
