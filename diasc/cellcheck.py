@@ -105,13 +105,13 @@ def deck_parameters(path):
 class Cell:
     """A cell under check with its sizes at one corner."""
 
-    def __init__(self, root, name, corner, settings, parameters=None):
+    def __init__(self, root, name, corner, settings, parameters=None, netlist=None):
         self.root = Path(root)
         self.name = name
         self.corner = corner
         self.vdd, self.kelvin, self.passives = settings
         try:
-            self.netlist = read_cell(self.root / NETLISTS / f"{name}.spice", name, parameters)
+            self.netlist = read_cell(netlist or self.root / NETLISTS / f"{name}.spice", name, parameters)
             self.table = load_switch_table(corner)
         except (NetlistError, SwitchTableError) as error:
             raise CheckError(str(error)) from None
@@ -394,18 +394,20 @@ def sampler_parameters(root):
 class SamplerCell(Cell):
     """The sampler at one corner with the sizes of its decks, its trnoise timing and its measured events."""
 
-    def __init__(self, root, name, corner, settings):
+    def __init__(self, root, name, corner, settings, level=None, config=CONFIG, netlist=None):
         sizes, self.frequencies = sampler_parameters(root)
-        super().__init__(root, name, corner, settings, copy_lengths(sizes))
+        super().__init__(root, name, corner, settings, copy_lengths(sizes), netlist)
         self.sizes = sizes
         self.lock = threading.Lock()
         self.events = None
         self.passed = {}
         self.timing = _sampler_timing(self)
+        self.fixed_level = level
+        self.config = config
 
     @property
     def level(self):
-        return self.timing["vcm"]
+        return self.timing["vcm"] if self.fixed_level is None else self.fixed_level
 
 
 def _mim(cell, net):
@@ -477,6 +479,7 @@ def _networks(cell, figures):
     """{state: Network} from the impedance matrices a release run printed, checked across its two frequencies."""
     nets = {net for one in cell.netlist.capacitors for net in (one.top, one.bottom)}
     nets |= {net for one in cell.netlist.transistors for net in (one.drain, one.gate, one.source, one.body)}
+    nets |= {net for one in cell.netlist.wiring for net in (one.first, one.second)}
     undriven = sorted(nets - set(SAMPLER_HELD) - set(SAMPLER_NODES))
     if undriven:
         raise CheckError(f"{cell.netlist.path}: net {undriven[0]} of {cell.name} is neither driven by "
@@ -510,8 +513,9 @@ def sampler_events(cell):
     """The release events of the sampler at its level, from one run of the release deck that drives no event."""
     with cell.lock:
         if cell.events is None:
-            out = cell.root / "build" / "check" / cell.name / f"release_matrix_{cell.corner}"
-            runs = run_bench_runs(cell.root, CONFIG, "release_noise", cell.corner, _matrix_names(), out,
+            view = "" if cell.config == CONFIG else f"_{Path(cell.config).stem}"
+            out = cell.root / "build" / "check" / cell.name / f"release_matrix_{cell.corner}{view}"
+            runs = run_bench_runs(cell.root, cell.config, "release_noise", cell.corner, _matrix_names(), out,
                                   at={"vcm": cell.level, "event": 0})
             cell.events = _release_events(cell, runs[0][1])
         return cell.events

@@ -56,6 +56,7 @@ class Cell:
     parameters: dict = field(default_factory=dict)
     capacitors: list = field(default_factory=list)
     transistors: list = field(default_factory=list)
+    wiring: list = field(default_factory=list)
 
     def capacitance(self, net, passives="nom"):
         """MiM capacitance in F from net to the cell's ground, vss."""
@@ -133,7 +134,7 @@ def read_cell(path, name=None, parameters=None):
                 raise NetlistError(f"{path}:{number}: .ends without a .subckt")
             definitions.append(current)
             current = None
-        elif current is not None and head.startswith("x"):
+        elif current is not None and (head.startswith("x") or head.startswith("c")):
             current.lines.append((number, words))
         elif current is not None and not head.startswith("."):
             raise NetlistError(f"{path}:{number}: device {words[0]!r} is not a subcircuit call, "
@@ -162,6 +163,9 @@ def read_cell(path, name=None, parameters=None):
 def _expand(cell, definition, definitions, nets, prefix, values, seen):
     path = cell.path
     for number, words in definition.lines:
+        if words[0].lower().startswith("c"):
+            cell.wiring.append(_wire(path, number, words, nets, prefix))
+            continue
         model = _model(path, number, words)
         if model not in definitions:
             mapped = [words[0] if not prefix else f"{prefix}{words[0].lower()}"]
@@ -186,6 +190,26 @@ def _expand(cell, definition, definitions, nets, prefix, values, seen):
         call = f"{prefix}{words[0].lower()}."
         mapping = {port: nets.get(net, f"{prefix}{net}") for port, net in zip(inner.ports, connected)}
         _expand(cell, inner, definitions, mapping, call, child, seen + (inner.name,))
+
+
+@dataclass(frozen=True)
+class Wire:
+    """A plain capacitor of an extracted netlist, in F."""
+    name: str
+    first: str
+    second: str
+    value: float
+
+
+def _wire(path, number, words, nets, prefix):
+    try:
+        value = float(words[3]) if len(words) == 4 else None
+    except ValueError:
+        value = None
+    if value is None:
+        raise NetlistError(f"{path}:{number}: {words[0]} is not a capacitor of two nets and a value in F")
+    first, second = (nets.get(net, f"{prefix}{net}") for net in words[1:3])
+    return Wire(f"{prefix}{words[0].lower()}" if prefix else words[0], first, second, value)
 
 
 def _model(path, number, words):

@@ -9,6 +9,7 @@ timing are passed to the decks, and their own defaults play no part.
 import math
 import os
 import shutil
+import subprocess
 import sys
 import time
 import tomllib
@@ -86,15 +87,15 @@ def folder(bench, corner, point):
     return RUNS / bench / name
 
 
-def run(job, supplies):
+def run(job, supplies, config=CONFIG, out=None):
     bench, corner, point, at = job
-    out = folder(bench, corner, point)
+    out = out or folder(bench, corner, point)
     if out.exists():
         shutil.rmtree(out)
     names = {"sampler": ["samples"], "tracking": list(TRACKING_FIGURES),
              "sampler_energy": ["energy_vdd_fj", "energy_smp_fj", "energy_bot_fj", "energy_fj", "load_fj"]}[bench]
     try:
-        (name, figures), = run_bench_runs(ROOT, CONFIG, bench, corner, names, out, at=at)
+        (name, figures), = run_bench_runs(ROOT, config, bench, corner, names, out, at=at)
         post = out / "spec" / bench / name / "post.log"
         if bench == "sampler":
             figures.update(read_figures(post, ["sndr_db", "spur_dbc", "tone_cycles"]))
@@ -194,6 +195,158 @@ def check_written(path, rows):
                                       f"{found[figure]:.6g}, the run gave {row[figure]:.6g}")
 
 
+# the extracted test cell beside the table
+
+EXTRACTED = ROOT / "build" / "sampler_extracted"
+SIZING = ROOT / "blocks" / "dft4" / "sizing.yaml"
+RELEASES = ("bottom-plate release", "top-plate release")
+
+
+def sized_point(sizing):
+    """(vcm, vfs, width) of the sizing, which must be a point the table and the drawn cell share."""
+    sampling = sizing.switches["sampling"]
+    drawn = {"cw": sizing.unit_width, "cl": sizing.unit_length, "ls": sampling["l"],
+             "wdn": sizing.switches["driver"]["wn"], "wdp": sizing.switches["driver"]["wp"],
+             "ld": sizing.switches["driver"]["l"], "wb": sizing.switches["bottom"]["w"],
+             "lb": sizing.switches["bottom"]["l"]}
+    if sampling["wp"] != PFET_RATIO * sampling["wn"]:
+        raise TableBuildError(f"{sizing.path}: switches.sampling.wp is {sampling['wp']:g} um, and the table "
+                              f"holds pfets {PFET_RATIO:g} times the nfet")
+    for key, value in drawn.items():
+        if abs(value - FIXED[key]) > 1e-9:
+            raise TableBuildError(f"{sizing.path}: the sampler's {key} is {value:g}, and the table holds "
+                                  f"{FIXED[key]:g} only")
+    return sizing.vcm, sizing.vfs, sampling["wn"]
+
+
+def drawn_sizes(cell):
+    """The sizes of a flat sampler netlist as the table names them, each found on equal devices."""
+    def widths(model, net):
+        return [one.width * one.count for one in cell.transistors if one.model.endswith(model)
+                and net in (one.drain, one.source)]
+
+    units = {(one.width, one.length) for one in cell.capacitors}
+    if len(cell.capacitors) != 4 or len(units) != 1:
+        raise TableBuildError(f"{cell.path}: expected four equal unit MiMs, found "
+                              f"{', '.join(f'{w:g} x {l:g}' for w, l in sorted(units)) or 'none'}")
+    sizes = dict(zip(("cw", "cl"), units.pop()))
+    for key, model, net, count in (("wsn", "nfet_01v8", "in", 2), ("wsp", "pfet_01v8", "in", 2),
+                                   ("wb", "nfet_01v8", "bottom", 1)):
+        found = widths(model, net)
+        if len(found) != count or len(set(found)) != 1:
+            raise TableBuildError(f"{cell.path}: {len(found)} devices of {key} with widths "
+                                  f"{', '.join(f'{width:g}' for width in found) or 'none'}, expected {count} equal")
+        sizes[key] = found[0]
+    return sizes
+
+
+def drawn_config(extracted, schematic):
+    """A netlist that takes the schematic's parameters around the extracted cell, and a configuration that uses it.
+
+    The sampler benches pass their sizes as instance parameters, which the flat
+    extracted subcircuit does not take. Its .subckt line gets the schematic's
+    parameters with their defaults, which none of its devices read, so the
+    same decks run on it through `signoff sim --schematic`.
+    """
+    header = next((line for line in schematic.read_text().splitlines() if line.startswith(".subckt sampler ")), None)
+    if header is None:
+        raise TableBuildError(f"{schematic}: no .subckt sampler")
+    parameters = " ".join(word for word in header.split() if "=" in word)
+    lines = extracted.read_text().splitlines()
+    heads = [number for number, line in enumerate(lines) if line.lower().startswith(".subckt sampler ")]
+    if len(heads) != 1:
+        raise TableBuildError(f"{extracted}: expected one .subckt sampler, found {len(heads)}")
+    lines[heads[0]] += " " + parameters
+    EXTRACTED.mkdir(parents=True, exist_ok=True)
+    netlist = EXTRACTED / "sampler.spice"
+    netlist.write_text("\n".join(lines) + "\n")
+    config = (ROOT / CONFIG).read_text()
+    entry = '[[cell]]\nname = "sampler"\n'
+    if config.count(entry) != 1:
+        raise TableBuildError(f"{CONFIG}: expected one [[cell]] entry of sampler")
+    path = EXTRACTED / "drawn.toml"
+    path.write_text(config.replace(entry, entry + f'schematic = "{netlist.relative_to(ROOT)}"\n'))
+    return path.relative_to(ROOT), netlist
+
+
+def extracted_figures(corner, point, supplies, config=CONFIG, netlist=None):
+    """The table's figures and the two release events of the sampler at one point, through one configuration."""
+    from diasc.cellcheck import CheckError, SamplerCell, corner_settings, sampler_events
+
+    vcm, vfs, width = point
+    view = Path(config).stem
+    found = {}
+    for job in plan():
+        bench, where, (at_vcm, at_vfs, at_width), _ = job
+        if where != corner or at_vcm != vcm or at_width != width or at_vfs not in (vfs, None):
+            continue
+        _, figures = run(job, supplies, config=config, out=EXTRACTED / view / f"{bench}_{corner}")
+        for figure in FIGURES:
+            if figure in figures:
+                found[figure] = figures[figure]
+    missing = [figure for figure in FIGURES if figure not in found]
+    if missing:
+        raise TableBuildError(f"the table has no point at {corner}, V_CM {vcm:g} V, V_FS {vfs:g} V, width "
+                              f"{width:g} um, so {missing[0]} was not run")
+    try:
+        settings = corner_settings(ROOT)[corner]
+        cell = SamplerCell(ROOT, "sampler", corner, settings, level=vcm, config=str(config), netlist=netlist)
+        for label, event in zip(RELEASES, sampler_events(cell)):
+            found[label] = event.variance * 1e12
+    except (CheckError, FigureError) as error:
+        raise TableBuildError(f"release events through {config}: {error}") from None
+    return found
+
+
+def extract():
+    """signoff extract of the sampler test cell, which must be drawn at the table's sizes."""
+    result = subprocess.run(["signoff", "extract", CONFIG, "sampler"], cwd=ROOT, capture_output=True, text=True)
+    path = ROOT / "build" / "extracted" / "sampler.spice"
+    if result.returncode != 0 or not path.is_file():
+        raise TableBuildError(f"signoff extract {CONFIG} sampler failed ({result.returncode}): "
+                              f"{(result.stdout + result.stderr).strip()}")
+    return path
+
+
+def extracted_main(corner):
+    from diasc.sizing import load_sizing
+
+    try:
+        point = sized_point(load_sizing(SIZING, "dft4"))
+        supplies = corner_supplies()
+        if corner not in supplies:
+            raise TableBuildError(f"signoff/dft4.limits.toml: no corner {corner}")
+        if shutil.which("signoff") is None:
+            raise TableBuildError("the signoff command is not on PATH")
+        table = load_sampler_table()
+        listed = table.figures(corner, *point, track=TRACK, sizes=sizes(point[2]))
+        extracted = extract()
+        drawn = drawn_sizes(read_cell(extracted, "sampler"))
+        wanted = {key: sizes(point[2])[key] for key in drawn}
+        off = [key for key in drawn if abs(drawn[key] - wanted[key]) > 1e-6]
+        if off:
+            raise TableBuildError(f"{extracted}: the drawn {off[0]} is {drawn[off[0]]:g}, the sizing gives "
+                                  f"{wanted[off[0]]:g}; run make layouts")
+        config, netlist = drawn_config(extracted, NETLIST)
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            views = list(pool.map(lambda args: extracted_figures(corner, point, supplies, *args),
+                                  ((CONFIG, None), (config, netlist))))
+    except (TableBuildError, SamplerTableError, NetlistError, OSError) as error:
+        print(f"sampler_table: {error}", file=sys.stderr)
+        return 1
+    schematic, extracted = views
+    vcm, vfs, width = point
+    print(f"sampler at {corner}, V_CM {vcm:g} V, V_FS {vfs:g} V, sampling nfet {width:g} um")
+    print(f"{'figure':22s} {'unit':5s} {'table':>10s} {'schematic':>10s} {'extracted':>10s}")
+    units = {"sndr_db": "dB", "spur_dbc": "dBc", "track_error_pct": "%", "energy_fj": "fJ"}
+    for figure in FIGURES:
+        print(f"{figure:22s} {units[figure]:5s} {listed[figure]:10.4g} {schematic[figure]:10.4g} "
+              f"{extracted[figure]:10.4g}")
+    for label in RELEASES:
+        print(f"{label:22s} {'uV^2':5s} {'':>10s} {schematic[label]:10.4g} {extracted[label]:10.4g}")
+    return 0
+
+
 def main():
     start = time.monotonic()
     try:
@@ -242,4 +395,12 @@ def main():
 
 
 if __name__ == "__main__":
+    if sys.argv[1:2] == ["extracted"]:
+        if len(sys.argv) not in (2, 4) or (len(sys.argv) == 4 and sys.argv[2] != "--corner"):
+            print("usage: python3 -m diasc.sampler_table [extracted [--corner CORNER]]", file=sys.stderr)
+            sys.exit(2)
+        sys.exit(extracted_main(sys.argv[3] if len(sys.argv) == 4 else "ss"))
+    if sys.argv[1:]:
+        print("usage: python3 -m diasc.sampler_table [extracted [--corner CORNER]]", file=sys.stderr)
+        sys.exit(2)
     sys.exit(main())

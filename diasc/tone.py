@@ -340,7 +340,7 @@ def control_lines(plan, options, step):
 OPTIONS = "reltol=1e-5 abstol=1e-12 vntol=1e-8"
 OPTION_NOTE = [
     "* at tt and ss these options held every SNDR within 0.1 dB and the energy",
-    "* within 0.3 % of a run at reltol 1e-6 and 20 ps steps, and at ff they read",
+    "* within 0.8 % of a run at reltol 1e-6 and 20 ps steps, and at ff they read",
     "* the 84 dB of the circuit as 80 dB. reltol 1e-4 read the worst SNDR at tt",
     "* 6 dB low and a spur of -63 dBc that is not in the circuit.",
 ]

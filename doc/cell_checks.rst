@@ -228,7 +228,7 @@ share2
 Sampler cell
 ------------
 
-The sampler cell of dft4 holds the two copies of one input wire of one bank: two operands of two units each, a transmission gate from the input to each with its own inverter driver, and the bottom-plate nfet from their shared bottom net to vss. Output noise of dft4 is measured event by event, and the sampler's two events are its bottom-plate release and its top-plate release. ``diasc check sampler`` holds the event method to the capacitance matrix of the netlist and to a transient with noise sources, at tt, ss and ff.
+The sampler characterisation cell holds the two copies of one input wire of one bank as dft4 does: a switch group (a transmission gate from the input to each copy and the bottom-plate nfet from their shared bottom net to vss), the inverter driver of each gate, and two operands of two unit MiMs each. Output noise of dft4 is measured event by event, and the sampler's two events are its bottom-plate release and its top-plate release. ``diasc check sampler`` holds the event method to the capacitance matrix of the netlist and to a transient with noise sources, at tt, ss and ff.
 
 Each event is read with the switches held as they are just before it. The release_noise bench measures the impedance matrix of the five nets of the cell that no source holds (a, b, bottom and the two driver outputs) at 10 MHz and 100 MHz in four states of the cycle, and ``diasc/events.py`` takes C = Im(Y)/omega and G = Re(Y) from it. The two frequencies must give the same C within 0.1 %. The frozen groups of an event are the nets that float after it and not before, K = kT (S_F C S_F^T - S_F C S_A^T (S_A C S_A^T)^-1 S_A C S_F^T) is the covariance of their charges given the earlier ones, and g holds their gains to copy a in the hold, once the bottom plates are grounded again. A second run drives every net with w = C_F^T g and integrates 4kT Re(w^T Z w) from 300 times under the event's lowest pole to three times over its highest, where the 1/f^2 tail is added in closed form. The kit's diffusion resistances leave the impedance flat far above the poles, so a sweep to 300 times the highest pole read the events 4 to 6 % high. The floating bottom net has no bias path other than the open switch, and its pole must lie three decades under the start of the sweep.
 
@@ -236,7 +236,7 @@ The sampler_trnoise bench runs 1200 samples with a noise source of density 4kT R
 
 The noise decks hold the sampler at the sizes of the first sizing (2/4 um gates and a 4 um bottom switch). At ff their fastest noise time constant falls under the 300 ps floor that share2's trnoise keeps at every V_CM from 0.5 to 0.9 V, so the sampler has a floor of its own, 150 ps, where the fixed series density during the turn-off edge biases the transient low by about 7 %. The level is the V_CM of that range that needs the fewest held noise samples.
 
-``diasc check sampler --corners tt,ss,ff -j 3`` on 2026-12-20 took 7 minutes 38 seconds and printed:
+``diasc check sampler --corners tt,ss,ff -j 3`` on 2026-12-20, on the sampler before it was split into a switch group, drivers and MiMs, took 7 minutes 38 seconds and printed the table below. On the split cell the same command printed the same figures to the digits shown, except the transient at ss, which read 2.034e+04 uV^2.
 
 .. code-block:: text
 
@@ -262,6 +262,25 @@ The noise decks hold the sampler at the sizes of the first sizing (2/4 um gates 
    15 figures, 15 pass, 0 fail, 0 runs could not be read
 
 Every release integral lies within 0.35 % of kT g^T K g, and each lies within 4 % of kT/2C of its copy (10353 uV^2 at tt for 198.8 fF), the bottom-plate release under it and the top-plate release over it, while their sum lies within 1 % of kT/C. .noise reads 0.80 to 0.85 of the integral, the low side of the kit's tnoiMod = 1 (P1). The trnoise transient reads 3.2 % under the sum of the two events at tt, 9.4 % at ss and 4.5 % at ff. The held noise samples, the modes faster than a hold and the fixed series density during the turn-off edge explain part of that, and the rest is not explained, as on share2. A run of the same check with 1/2 um gates and a 2 um bottom switch read 6 to 9 % under at every corner, and four seeds at tt read 4.8 to 7.7 % under. The planted bug ``tests/faults/frozen_weights.patch`` keeps the weights only on the nets whose charge the event freezes; tests/test_release_noise.py then reads the event at about 60 times kT g^T K g and fails.
+
+The drawn sampler
+-----------------
+
+The sampler cell is also drawn as a test cell (one switch group, its two drivers and four unit MiMs on one bottom plate, as they will sit at the capacitor array's edge, doc/switch_cells.rst), clean in drc, lvs and pex. ``python3 -m diasc.sampler_table extracted [--corner C]`` runs the sampler, tracking and sampler_energy benches and the release deck at the sizing's point (ss unless a corner is given) on the schematic and on Magic's extraction of the drawn cell, and prints both beside the sampler table. The benches pass the sampler's sizes as instance parameters, which the flat extracted subcircuit does not take, so the command gives the extracted netlist the schematic's parameter list (which none of its devices read) and runs it through a copy of ``signoff/dft4.toml`` under ``build/sampler_extracted/`` that names it as the sampler's schematic. It first holds the drawn MiMs and transistor widths to the sizing and refuses a cell drawn at other sizes.
+
+On 2026-12-20 it printed at ss, V_CM 0.5 V, V_FS 0.2 V and a 2/4 um sampling gate (23 s on two cores):
+
+.. code-block:: text
+
+   figure                 unit       table  schematic  extracted
+   sndr_db                dB         53.07      53.07      52.52
+   spur_dbc               dBc       -53.08     -53.08     -52.52
+   track_error_pct        %        0.05773    0.05773    0.06093
+   energy_fj              fJ         47.78      47.78      82.29
+   bottom-plate release   uV^2              1.088e+04       9838
+   top-plate release      uV^2               1.15e+04  1.102e+04
+
+The extracted cell loses 0.55 dB of SNDR, leaves 6 % more tracking error, and reads both release events 4 to 10 % lower. The extraction adds about 17 fF of wiring to each copy beside its 200 fF of MiMs, 10.7 and 10.8 fF of it from the top plates' met4 to the bottom plate beside the capm. The energy rises by 72 % (smp from 18.0 to 33.5 fJ, vdd from 17.3 to 30.3 fJ and bot from 12.5 to 18.4 fJ), because the wiring of smp, the inverted phases and bot in the drawn cell adds several femtofarads to nets that the energy model prices by their gates alone (P5).
 
 Findings
 --------

@@ -1,7 +1,7 @@
 dft4 schematic
 ==============
 
-The dft4 schematic is written by ``diasc/schematic.py`` from the flow graph of ``diasc.flowgraph.dft4()`` and the committed sizing (``make dft4-schematic``), and xschem netlists it like any other schematic. It holds 16 sampler cells, one for each input wire of each bank (``xs{n}_{wire}``), and 32 tgate cells, one for each processing switch of the graph's switch list, each a transmission gate with its own inverter driver between the two operand nets it shares on phi1 or phi2. Every size is written as a number from the sizing file. ``tests/test_schematic.py`` regenerates the views and holds the netlist to the switch list, the pins and the sizes.
+The dft4 schematic is written by ``diasc/schematic.py`` from the flow graph of ``diasc.flowgraph.dft4()`` and the committed sizing (``make dft4-schematic``), and xschem netlists it like any other schematic. It places the cells that dft4's layout will be built from, so that every net a bench drives or probes is a net of its top level. Every size is written as a number from the sizing file. ``tests/test_schematic.py`` regenerates the views and holds the netlist to the switch list, the pins and the sizes.
 
 .. list-table::
    :header-rows: 1
@@ -30,6 +30,90 @@ The dft4 schematic is written by ``diasc/schematic.py`` from the flow graph of `
      - 1.8 V nominal
 
 The operand holding each output is given by the flow graph. Copy 1 of X_k is (v(re p) - v(re n)) + j (v(im p) - v(im n)) over the holder of that output, and the output-copy wire swap puts the p capacitors of one operand's side and the n capacitors of the other's into each copy.
+
+Cells
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 70
+
+   * - Cell
+     - Instances
+     - Contents and ports
+   * - swgroup
+     - 16
+     - the sampler switch group of one input wire of one bank (``xs{n}_{wire}``): the two top-plate transmission gates from ``in`` to the copies ``a`` and ``b`` and the bottom-plate nfet from ``bottom`` to vss. Ports in, smp, smpb1, smpb2, bot, bottom, a, b, vdd, vss.
+   * - tgate
+     - 32
+     - a processing transmission gate between the two operands it shares on phi1 or phi2 (``x{switch}``). Ports a, b, phi, phib, vdd, vss.
+   * - driver
+     - 64
+     - the inverter that makes the pfet gate phase of one transmission gate from its own phase (``xd_{switch}``). Ports in, out, vdd, vss.
+   * - caparray
+     - 1
+     - the 64 unit MiMs, two for each operand, top plate on the operand net and bottom plate on its bottom-plate net. Written from the flow graph with dft4.sch, with one port for each operand and each bottom-plate net.
+
+The nets between the cells are named after the graph. The bottom-plate net of bank n and wire w is ``bot{n}_{w}``, and the pfet gate of the transmission gate of switch s is ``{s}_b`` (``sample_s0_ip1_b``, ``phi1_s0_ip1_s2_ip1_b``). These 16 and 64 nets and the 32 operands are the 112 nets that the event matrices drive, and all of them are nets of dft4's top level, which a layout labels under the same names.
+
+The sampler characterisation cell keeps its ports (in, smp, bot, a, b, vdd, vss) and its benches. It is now one switch group, its two drivers and four unit MiMs, the same devices as before in the cells dft4 uses.
+
+Figures before and after the split
+----------------------------------
+
+The split changed no device, size or connection. It gave the sampler's drivers their own cells, moved the MiMs into the array and renamed the nets between cells, so ngspice solves the same circuit with its devices in another order. ``signoff sim signoff/dft4.toml BENCH --corner C --schematic -j 1`` was run on 2026-12-20 for the tone bench and the sampler, tracking and sampler_energy benches at tt, ss and ff, once on the sources of commit 7e410e4 (before) and once on the split schematic (after).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 10 22 22 22
+
+   * - Figure
+     - Corner
+     - Before
+     - After
+     - Difference
+   * - tone sndr_db
+     - tt, ss, ff
+     - 55.733, 52.893, 56.310
+     - 55.733, 52.900, 56.309
+     - 0.007 dB at most
+   * - tone noise_uv
+     - tt, ss, ff
+     - 284.628, 297.756, 270.250
+     - 284.628, 297.756, 270.250
+     - none
+   * - tone spur_dbc
+     - tt, ss, ff
+     - -84.33, -86.00, -77.99
+     - -83.87, -85.93, -78.33
+     - 0.45 dB at most
+   * - tone energy_pj
+     - tt, ss, ff
+     - 1.3458, 1.0596, 1.6229
+     - 1.3506, 1.0580, 1.6308
+     - 0.49 % at most
+   * - tone static_error_pct
+     - tt, ss, ff
+     - 0.398, 0.0718, 0.490
+     - 0.401, 0.0689, 0.479
+     - 0.012 points at most
+   * - sampler sndr_db
+     - tt, ss, ff
+     - 53.617, 39.524, 70.218
+     - 53.646, 39.526, 70.091
+     - 0.13 dB at most
+   * - tracking track_error_pct
+     - tt, ss, ff
+     - 0.0031997, 8.6298, 1.945e-07
+     - 0.0031997, 8.6297, 1.944e-07
+     - 0.05 % of the figure at most
+   * - sampler_energy energy_fj
+     - tt, ss, ff
+     - 60.879, 47.564, 73.214
+     - 60.907, 47.564, 73.215
+     - 0.05 % at most
+
+The sampler benches ran at their decks' own defaults, which are not the sizing's point. The noise is read from capacitance matrices and came out equal to every digit printed. The per-pin charges of the tone bench moved by up to 3 % (bot3 at tt) and their sum, the energy, by up to 0.49 %, more than the 0.3 % that the deck's comment then gave as its resolution. The tone bench was therefore run again at tt and ss before and after the split at reltol 1e-6 with 20 ps steps, the run that comment refers to. There the two schematics gave the same energy within 0.03 % (1.35622 and 1.35588 pJ at tt, 1.05872 and 1.05866 pJ at ss), the same per-pin charges within 0.1 % and the same SNDR within 0.002 dB, so the differences above are the resolution of the deck's own tolerances. At tt that finer run read the energy 0.4 % over the split schematic's and 0.8 % over the earlier one's, and the deck's comment now gives 0.8 %. ``diasc check sampler --corners tt,ss,ff -j 3`` printed the same release events and transient before and after, and the sampler table, made again on the split cell with ``make sampler-table``, moved by at most 0.05 dB at points under 60 dB of SNDR, 0.24 dB from 60 to 70 dB, and up to 1.2 dB in SNDR and 4.2 dB in spur above 70 dB, where the table's own note puts the bench's resolution. No tracking figure above 1e-4 % moved by more than 0.02 %, and no energy by more than 0.11 %. ``make sizing`` wrote the committed sizing again unchanged.
 
 Tone bench
 ----------
@@ -192,14 +276,14 @@ The transient runs at reltol 1e-6, as the sampler's tracking bench does. When a 
 
 The worst operation at ss is the tracking of bank 0, 0.054 % of V_FS for s0_in2 tracking up to V_CM + V_FS/2 in frame 1. At tt and ff the model leaves under 1e-6 % after tracking, and the figures of 0.0006 % and 0.0017 % are an offset between the held values of banks 0 and 2 of 1 to 3.4 uV, the same in both directions.
 
-The held comparison was checked once against a reading across the copy, v(in) - (v(top) - v(bottom)) as bot0 starts to fall, which reaches the bottom-plate net inside the sampler cell and so is not part of the committed bench. At ss that reading gave 0.0594 % for every upward step, against 0.0542 % from the held values, because the bottom-plate switch opens partway through its 100 ps edge and the copy tracks until then. The sampler table gives 0.0577 % at the sized point with the reading across the copy.
+The held comparison was checked once against a reading across the copy, v(in) - (v(top) - v(bottom)) as bot0 starts to fall, which on the schematic of that day reached the bottom-plate net inside the sampler cell and so is not part of the committed bench. At ss that reading gave 0.0594 % for every upward step, against 0.0542 % from the held values, because the bottom-plate switch opens partway through its 100 ps edge and the copy tracks until then. The sampler table gives 0.0577 % at the sized point with the reading across the copy.
 
 Monte Carlo bench
 -----------------
 
 The Monte Carlo deck (``blocks/dft4/benches/mc.spice``, written by ``make tone-bench``) holds the three tone frames at 22.5 degrees, on bins 1, 2 and 3, with the tone bench's timing, sources and options, and no static frame, energy or event matrix (design review DR5). Its post script ``python3 -m diasc.tone mc`` prints spur_1_dbc to spur_3_dbc and their worst, spur_dbc, each the largest off-bin output over the on-bin output of the worse copy. Sign-off runs it for the spur_mc row in 30 mismatch samples at tt. In the sign-off run of 2026-12-20 the 30 samples read a median of -60.3 dBc and a worst of -56.8 dBc against the -36 dBc row. Each sample took about 14 s on one core.
 
-The 30 samples were split once by rerunning each of them with the MiM mismatch set to zero (``.param sw_mm_cmim=0``) and again with the nfet_01v8 and pfet_01v8 threshold mismatch set to zero, the other draws of the seed unchanged. The capacitors alone gave a median of -70.6 dBc and a worst of -63.1 dBc, as the model's capacitor mismatch does (-70.1 and -63.1 dBc over 400 draws of budget.mismatch_spurs). The transistors alone gave a median of -61.0 dBc and a worst of -57.0 dBc, above the capacitors in 29 of 30 samples, and the powers of the two parts added to within 0.1 dB on average. Keeping one group of devices mismatched at a time, the top-plate sampling gates of the sampler cells alone gave -58.0 dBc in a sample where all transistors gave -58.3 dBc, the bottom-plate switches -75.9 dBc and the processing gates -86.3 dBc. Of that error power 71 % is an offset of about 87 uV rms per operand set at sampling, about 7 uV for each mV of the sampling nfet's threshold shift, and the rest grows with the tone's frequency as a sampling time-constant mismatch of about 2.8 ps rms would. The model does not yet hold the sampling gates' mismatch (doc/dft4_check.rst).
+The 30 samples were split once by rerunning each of them with the MiM mismatch set to zero (``.param sw_mm_cmim=0``) and again with the nfet_01v8 and pfet_01v8 threshold mismatch set to zero, the other draws of the seed unchanged. The capacitors alone gave a median of -70.6 dBc and a worst of -63.1 dBc, as the model's capacitor mismatch does (-70.1 and -63.1 dBc over 400 draws of budget.mismatch_spurs). The transistors alone gave a median of -61.0 dBc and a worst of -57.0 dBc, above the capacitors in 29 of 30 samples, and the powers of the two parts added to within 0.1 dB on average. Keeping one group of devices mismatched at a time, the top-plate sampling gates alone gave -58.0 dBc in a sample where all transistors gave -58.3 dBc, the bottom-plate switches -75.9 dBc and the processing gates -86.3 dBc. Of that error power 71 % is an offset of about 87 uV rms per operand set at sampling, about 7 uV for each mV of the sampling nfet's threshold shift, and the rest grows with the tone's frequency as a sampling time-constant mismatch of about 2.8 ps rms would. The model does not yet hold the sampling gates' mismatch (doc/dft4_check.rst).
 
 Quarter-width switch
 --------------------
@@ -209,4 +293,4 @@ Quarter-width switch
 Mismatch at the slow corner
 ---------------------------
 
-The spur_mc row is held at tt. ``diasc check dft4 --mc 30 --seed 7`` also runs the 30 samples at ss and ff, and at ss one sample (70005) read -32.0 dBc on bin 2, past the -36 dBc row. In that sample the phi1 share of s0_ip2 with s2_in2 is left 4.7 % of V_FS short at the end of phi1 (the settle bench at ss with the same seed), which the model gives for a gate of about five times its nominal resistance. The first sizing's processing gates are the least width and leave about 12 time constants at ss, so a threshold drawn a few sigma high on a 0.42 um nfet, whose pfet barely conducts at V_CM = 0.5 V and 1.6 V, uses up the margin. Sign-off does not see this, because the row's samples run at tt, and the settling row is held without mismatch. The search of step 6 must bound the settling of the processing gates with their threshold mismatch at ss.
+The spur_mc row is held at tt. ``diasc check dft4 --mc 30 --seed 7`` also runs the 30 samples at ss and ff, and at ss one sample (70005) read -32.0 dBc on bin 2, past the -36 dBc row. In that sample the phi1 share of s0_ip2 with s2_in2 is left 4.7 % of V_FS short at the end of phi1 (the settle bench at ss with the same seed), which the model gives for a gate of about five times its nominal resistance. The first sizing's processing gates are the least width and leave about 12 time constants at ss, so a threshold drawn a few sigma high on a 0.42 um nfet, whose pfet barely conducts at V_CM = 0.5 V and 1.6 V, uses up the margin. Sign-off does not see this, because the row's samples run at tt, and the settling row is held without mismatch. The search of step 7 must bound the settling of the processing gates with their threshold mismatch at ss.

@@ -53,7 +53,7 @@ The sampler table is read, never extrapolated, so a unit, tracking time or fixed
 Predicted figures
 -----------------
 
-``python3 -m diasc explain dft4`` on the committed sizing and sampler table (2026-12-20, run again after the processing shares took the resistance of the two bottom-plate switches in their loop) printed the rows below. Every figure is a prediction of the model. The simulated figures of dft4 are in doc/dft4_schematic.rst and doc/dft4_check.rst. The area is an estimate from the capacitor array in a ring of dummies and a strip for each switch, until the layout exists.
+``python3 -m diasc explain dft4`` on the committed sizing and sampler table (2026-12-20, run again after the sampler table was made anew on the switch group, its drivers and four MiMs) printed the rows below. Every figure is a prediction of the model. The simulated figures of dft4 are in doc/dft4_schematic.rst and doc/dft4_check.rst. The area is an estimate from the capacitor array in a ring of dummies and a strip for each switch, until the layout exists.
 
 .. list-table::
    :header-rows: 1
@@ -81,17 +81,17 @@ Predicted figures
      - met
    * - spur
      - tt
-     - -69.81 dBc
+     - -69.82 dBc
      - <= -36
      - met
    * - spur_mc
      - tt
-     - -61.81 dBc
+     - -61.82 dBc
      - <= -36
      - met
    * - energy
      - tt
-     - 1.234 pJ
+     - 1.233 pJ
      - <= 8
      - met
    * - area
@@ -111,12 +111,12 @@ Predicted figures
      - met
    * - sndr
      - ss
-     - 51.08 dB
+     - 51.07 dB
      - >= 40
      - met
    * - sndr_stretch
      - ss
-     - 51.08 dB
+     - 51.07 dB
      - >= 46
      - met
    * - spur
@@ -136,7 +136,7 @@ Predicted figures
      - met
    * - energy
      - ss
-     - 0.9526 pJ
+     - 0.9525 pJ
      - <= 8
      - met
    * - area
@@ -166,12 +166,12 @@ Predicted figures
      - met
    * - spur
      - ff
-     - -86.23 dBc
+     - -82.3 dBc
      - <= -36
      - met
    * - spur_mc
      - ff
-     - -62.54 dBc
+     - -62.52 dBc
      - <= -36
      - met
    * - energy
@@ -201,23 +201,23 @@ The terms of each row, with their share of the row's budget, are printed by the 
                                                         phi1 events                                           143.9   16.9%
                                                         phi2 events                                           203.5   33.8%
    sndr          tt            55.62      >= 40  met    (dB)
-                                                        sampler distortion                                    69.71    0.1%
+                                                        sampler distortion                                    69.74    0.1%
                                                         noise                                                 55.84    2.6%
                                                         capacitor mismatch                                    75.28    0.0%
                                                         processing settling                                   290.1    0.0%
    sndr_stretch  tt            55.62      >= 46  met    (dB)
-                                                        sampler distortion                                    69.71    0.4%
+                                                        sampler distortion                                    69.74    0.4%
                                                         noise                                                 55.84   10.4%
                                                         capacitor mismatch                                    75.28    0.1%
                                                         processing settling                                   290.1    0.0%
-   spur          tt           -69.81     <= -36  met    (dBc)
-                                                        sampler spur, off-bin tone                           -69.81    0.0%
-   spur_mc       tt           -61.81     <= -36  met    (dBc)
+   spur          tt           -69.82     <= -36  met    (dBc)
+                                                        sampler spur, off-bin tone                           -69.82    0.0%
+   spur_mc       tt           -61.82     <= -36  met    (dBc)
                                                         capacitor mismatch, worst of 30 draws                -62.56    0.2%
                                                         capacitor mismatch, median of 30 draws               -69.86    0.0%
-                                                        sampler spur, off-bin tone                           -69.81    0.0%
-   energy        tt            1.234       <= 8  met    (pJ)
-                                                        sampling and bottom-plate switches with drivers      0.9883   12.4%
+                                                        sampler spur, off-bin tone                           -69.82    0.0%
+   energy        tt            1.233       <= 8  met    (pJ)
+                                                        sampling and bottom-plate switches with drivers       0.988   12.3%
                                                         processing switches with drivers                     0.2454    3.1%
    area          tt             9391   <= 15000  met    (um2)
                                                         capacitor array with dummy ring (estimate)             7921   52.8%
@@ -229,13 +229,13 @@ The terms of each row, with their share of the row's budget, are printed by the 
                                                         sample events                                         150.4   18.5%
                                                         phi1 events                                           150.4   18.5%
                                                         phi2 events                                           212.7   36.9%
-   sndr          ss            51.08      >= 40  met    (dB)
-                                                        sampler distortion                                    53.08    4.9%
+   sndr          ss            51.07      >= 40  met    (dB)
+                                                        sampler distortion                                    53.07    4.9%
                                                         noise                                                 55.45    2.8%
                                                         capacitor mismatch                                    75.28    0.0%
                                                         processing settling                                   104.9    0.0%
-   sndr_stretch  ss            51.08      >= 46  met    (dB)
-                                                        sampler distortion                                    53.08   19.6%
+   sndr_stretch  ss            51.07      >= 46  met    (dB)
+                                                        sampler distortion                                    53.07   19.6%
                                                         noise                                                 55.45   11.3%
                                                         capacitor mismatch                                    75.28    0.1%
                                                         processing settling                                   104.9    0.0%
@@ -249,8 +249,8 @@ The terms of each row, with their share of the row's budget, are printed by the 
                                                         tracking from the opposite full scale               0.05773   28.9%
                                                         phi1 share                                        0.0004007    0.2%
                                                         phi2 share                                        0.0004007    0.2%
-   energy        ss           0.9526       <= 8  met    (pJ)
-                                                        sampling and bottom-plate switches with drivers      0.7646    9.6%
+   energy        ss           0.9525       <= 8  met    (pJ)
+                                                        sampling and bottom-plate switches with drivers      0.7645    9.6%
                                                         processing switches with drivers                      0.188    2.3%
    area          ss             9391   <= 15000  met    (um2)
                                                         capacitor array with dummy ring (estimate)             7921   52.8%
@@ -263,21 +263,21 @@ The terms of each row, with their share of the row's budget, are printed by the 
                                                         phi1 events                                           136.7   15.3%
                                                         phi2 events                                           193.4   30.5%
    sndr          ff             56.2      >= 40  met    (dB)
-                                                        sampler distortion                                    78.44    0.0%
+                                                        sampler distortion                                    77.51    0.0%
                                                         noise                                                 56.28    2.4%
                                                         capacitor mismatch                                    75.28    0.0%
                                                         processing settling                                   302.1    0.0%
    sndr_stretch  ff             56.2      >= 46  met    (dB)
-                                                        sampler distortion                                    78.44    0.1%
+                                                        sampler distortion                                    77.51    0.1%
                                                         noise                                                 56.28    9.4%
                                                         capacitor mismatch                                    75.28    0.1%
                                                         processing settling                                   302.1    0.0%
-   spur          ff           -86.23     <= -36  met    (dBc)
-                                                        sampler spur, off-bin tone                           -86.23    0.0%
-   spur_mc       ff           -62.54     <= -36  met    (dBc)
+   spur          ff            -82.3     <= -36  met    (dBc)
+                                                        sampler spur, off-bin tone                            -82.3    0.0%
+   spur_mc       ff           -62.52     <= -36  met    (dBc)
                                                         capacitor mismatch, worst of 30 draws                -62.56    0.2%
                                                         capacitor mismatch, median of 30 draws               -69.86    0.0%
-                                                        sampler spur, off-bin tone                           -86.23    0.0%
+                                                        sampler spur, off-bin tone                            -82.3    0.0%
    energy        ff            1.488       <= 8  met    (pJ)
                                                         sampling and bottom-plate switches with drivers       1.191   14.9%
                                                         processing switches with drivers                      0.297    3.7%
@@ -289,4 +289,4 @@ The terms of each row, with their share of the row's budget, are printed by the 
                                                         switches and drivers (estimate)                        1470   18.4%
    unmet rows: none
 
-``diasc explain dft4 --term noise`` breaks the noise row into its 64 events. At ss the bin's 300.8 uV rms is made of the 32 sampling events (150.4 uV), the 16 shares of phi1 (150.4 uV) and the 16 shares of phi2 (212.7 uV), in variance kT/C, kT/C and 2 kT/C of the node. The sampler term of the SNDR and spur rows comes from the characterisation table, made on the drawn sampler cell with a pseudo-differential pair, so it holds the charge injection of the sampling switches. With 4 points every odd harmonic of a sampler that treats I and Q alike folds onto the tone's own bin, so the sampler's off-bin spur is taken as an upper bound of the transform's spur.
+``diasc explain dft4 --term noise`` breaks the noise row into its 64 events. At ss the bin's 300.8 uV rms is made of the 32 sampling events (150.4 uV), the 16 shares of phi1 (150.4 uV) and the 16 shares of phi2 (212.7 uV), in variance kT/C, kT/C and 2 kT/C of the node. The sampler term of the SNDR and spur rows comes from the characterisation table, made on the sampler characterisation cell (a switch group, its two drivers and four unit MiMs) with a pseudo-differential pair, so it holds the charge injection of the sampling switches. With 4 points every odd harmonic of a sampler that treats I and Q alike folds onto the tone's own bin, so the sampler's off-bin spur is taken as an upper bound of the transform's spur.

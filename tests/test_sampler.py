@@ -1,13 +1,16 @@
 import math
 import re
+import subprocess
+import sys
 
 import numpy as np
 import pytest
+import yaml
 
 from conftest import ROOT
 from diasc import cellcheck, sampler_table
-from diasc.netlist import read_cell
-from diasc.sizing import copy_lengths
+from diasc.netlist import NetlistError, read_cell
+from diasc.sizing import copy_lengths, load_sizing
 from diasc.sampler import (LEAST_SAMPLES, Linearity, SamplerError, SamplerTableError, copy_capacitance,
                            gate_charges, linearity, load_sampler_table, main, predicted_tracking, read_samples,
                            sampler_figures, tracking_figures, worse_direction, worst_linearity)
@@ -430,3 +433,110 @@ def test_energy_bench_against_c_v2_and_the_gate_charge(tmp_path):
     assert figures["energy_fj"] == pytest.approx(
         figures["energy_vdd_fj"] + figures["energy_smp_fj"] + figures["energy_bot_fj"])
 
+
+
+# the extracted test cell beside the table
+
+def test_the_sized_point_is_a_point_of_the_table():
+    point = sampler_table.sized_point(load_sizing(ROOT / "blocks" / "dft4" / "sizing.yaml", "dft4"))
+    assert point == (0.5, 0.2, 2.0)
+    assert point[2] in sampler_table.WIDTHS and point[0] in sampler_table.VCM and point[1] in sampler_table.VFS
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda data: data["switches"]["sampling"].update(wp=5), "switches.sampling.wp is 5 um"),
+    (lambda data: data["switches"]["bottom"].update(w=3), "the sampler's wb is 3, and the table holds 4 only"),
+    (lambda data: data["unit_capacitor"].update(w=7), "the sampler's cw is 7, and the table holds 6.9 only"),
+])
+def test_a_sizing_off_the_table_is_refused(tmp_path, change, message):
+    data = yaml.safe_load((ROOT / "blocks" / "dft4" / "sizing.yaml").read_text())
+    change(data)
+    path = tmp_path / "sizing.yaml"
+    path.write_text(yaml.safe_dump(data))
+    with pytest.raises(sampler_table.TableBuildError, match=message):
+        sampler_table.sized_point(load_sizing(path, "dft4"))
+
+
+@pytest.mark.parametrize("words", [["extracted", "--corner"], ["extracted", "--at", "ss"], ["tables"]])
+def test_bad_words_get_the_usage(words):
+    result = subprocess.run([sys.executable, "-m", "diasc.sampler_table", *words], cwd=ROOT, capture_output=True,
+                            text=True)
+    assert result.returncode == 2
+    assert result.stderr.startswith("usage: python3 -m diasc.sampler_table")
+
+
+def test_a_corner_outside_the_limits_fails(capsys):
+    assert sampler_table.extracted_main("nokit") == 1
+    assert capsys.readouterr().err == "sampler_table: signoff/dft4.limits.toml: no corner nokit\n"
+
+
+EXTRACTED = """\
+* sampler, extracted by Magic
+.subckt sampler in smp bot a b vdd vss
+X0 a bottom sky130_fd_pr__cap_mim_m3_1 l=6.9 w=6.9
+X1 in smp a vss sky130_fd_pr__nfet_01v8 ad=0.58 pd=4.58 as=0.58 ps=4.58 w=2 l=0.15
+X2 a bottom sky130_fd_pr__cap_mim_m3_1 l=6.9 w=6.9
+X3 vdd smp smpb1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+X4 smpb2 smp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+X5 b smpb2 in vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15
+X6 smpb1 smp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+X7 in smp b vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
+X8 b bottom sky130_fd_pr__cap_mim_m3_1 l=6.9 w=6.9
+X9 b bottom sky130_fd_pr__cap_mim_m3_1 l=6.9 w=6.9
+X10 a smpb1 in vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15
+X11 vdd smp smpb2 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+X12 bottom bot vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15
+Cw0 a b 1.51881e-15
+Cw2 a bottom 1.06659e-14
+.ends
+"""
+
+
+def extracted_cell(tmp_path, change=lambda text: text):
+    path = tmp_path / "sampler.spice"
+    path.write_text(change(EXTRACTED))
+    return read_cell(path, "sampler")
+
+
+def test_the_drawn_sizes_of_an_extracted_sampler(tmp_path):
+    cell = extracted_cell(tmp_path)
+    assert sampler_table.drawn_sizes(cell) == {"cw": 6.9, "cl": 6.9, "wsn": 2.0, "wsp": 4.0, "wb": 4.0}
+    assert [(wire.first, wire.second, wire.value) for wire in cell.wiring] == [("a", "b", 1.51881e-15),
+                                                                               ("a", "bottom", 1.06659e-14)]
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace("X9 b bottom sky130_fd_pr__cap_mim_m3_1 l=6.9 w=6.9\n", ""),
+     "expected four equal unit MiMs"),
+    (lambda text: text.replace("X8 b bottom sky130_fd_pr__cap_mim_m3_1 l=6.9", "X8 b bottom sky130_fd_pr__cap_mim_m3_1 l=3.45"),
+     "expected four equal unit MiMs, found 6.9 x 3.45, 6.9 x 6.9"),
+    (lambda text: text.replace("X7 in smp b vss sky130_fd_pr__nfet_01v8 w=2", "X7 in smp b vss sky130_fd_pr__nfet_01v8 w=1"),
+     "2 devices of wsn with widths 2, 1, expected 2 equal"),
+    (lambda text: text.replace("X12 bottom bot vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15\n", ""),
+     "0 devices of wb with widths none, expected 1 equal"),
+])
+def test_a_drawn_sampler_off_its_sizes_is_refused(tmp_path, change, message):
+    with pytest.raises(sampler_table.TableBuildError, match=message):
+        sampler_table.drawn_sizes(extracted_cell(tmp_path, change))
+
+
+def test_a_garbled_wiring_capacitor_fails_with_its_line(tmp_path):
+    with pytest.raises(NetlistError, match=r"sampler.spice:\d+: Cw0 is not a capacitor of two nets and a value"):
+        extracted_cell(tmp_path, lambda text: text.replace("Cw0 a b 1.51881e-15", "Cw0 a b 1.5f"))
+
+
+def test_the_drawn_netlist_takes_the_schematic_parameters(tmp_path, monkeypatch):
+    monkeypatch.setattr(sampler_table, "EXTRACTED", tmp_path / "out")
+    monkeypatch.setattr(sampler_table, "ROOT", tmp_path)
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff" / "dft4.toml").write_text((ROOT / "signoff" / "dft4.toml").read_text())
+    extracted = tmp_path / "extracted.spice"
+    extracted.write_text(EXTRACTED)
+    config, netlist = sampler_table.drawn_config(extracted, ROOT / "build" / "netlist" / "sampler.spice")
+    header = next(line for line in netlist.read_text().splitlines() if line.startswith(".subckt"))
+    assert header.startswith(".subckt sampler in smp bot a b vdd vss cw=6.9 cla=6.9 clb=6.9 wsn=2 ")
+    assert 'name = "sampler"\nschematic = "out/sampler.spice"\n' in (tmp_path / config).read_text()
+    # a netlist of another cell is refused
+    extracted.write_text(EXTRACTED.replace(".subckt sampler", ".subckt swgroup"))
+    with pytest.raises(sampler_table.TableBuildError, match="expected one .subckt sampler, found 0"):
+        sampler_table.drawn_config(extracted, ROOT / "build" / "netlist" / "sampler.spice")
