@@ -453,6 +453,44 @@ def read_cell(layout, path, name):
     return cell
 
 
+# strip cells
+
+# Signals stop half a metal 1 space short of the sides, so that abutted cells
+# join their rails and nothing else.
+EDGE_INSET = 0.07
+LINE_WIDTH = BAR_WIDTH
+
+
+def strip_pair(cell, kind, sizes, work):
+    """A strip cell's nfet under its pfet, drawn at sizes and placed as kind (Inverter or TransmissionGate).
+
+    Returns (layout, top cell, Drawing, pair), the pair's sizes held to sizes
+    and its wells and implants carried to the cell's edges.
+    """
+    devices = [mosfet(f"{cell}_nfet", "n", sizes["wn"], sizes["l"], gate="left", ring="bottom"),
+               mosfet(f"{cell}_pfet", "p", sizes["wp"], sizes["l"], gate="left", ring="top")]
+    layout = generate(devices, work / "devices.gds")
+    top = layout.create_cell(cell)
+    draw = Drawing(layout, top)
+    pair = kind(draw, layout.cell(f"{cell}_nfet"), layout.cell(f"{cell}_pfet"), 0, 0)
+    for device, key in ((pair.nfet, "wn"), (pair.pfet, "wp")):
+        check_size(device.cell.name, "w", device.width, sizes[key])
+        check_size(device.cell.name, "l", device.length, sizes["l"])
+    pair.fill_edges(pair.frame.left, pair.frame.right)
+    return layout, top, draw, pair
+
+
+def strip_sides(frame):
+    """The x of a signal line's end on the left and the right side of a strip cell."""
+    return frame.left + EDGE_INSET + LINE_WIDTH / 2, frame.right - EDGE_INSET - LINE_WIDTH / 2
+
+
+def strip_rails(draw, frame, vss_ring, vdd_ring):
+    """vss along the bottom edge and vdd along the top edge, metal 1 across the cell; returns (vss, vdd)."""
+    return (draw.rail("met1", frame.left, frame.right, vss_ring, frame.bottom),
+            draw.rail("met1", frame.left, frame.right, vdd_ring, frame.top))
+
+
 # switch cell scripts
 
 def switch_arguments(cell, group):

@@ -4,10 +4,10 @@ from pathlib import Path
 
 import klayout.db as db
 
-from diasc.drawing import (VIAS, Capacitor, Drawing, DrawingError, cell_labels, check_size,
-                           finish, generate, merged, mim, read_cell, read_sizes, run, size,
+from diasc.drawing import (EDGE_INSET, LINE_WIDTH, VIAS, Capacitor, Drawing, DrawingError, cell_labels,
+                           check_size, finish, generate, merged, mim, read_cell, read_sizes, run, size,
                            snap, switch_sizes)
-from swgroup import EDGE_INSET, LINE_WIDTH, devices, draw_swgroup
+from swgroup import devices, draw_swgroup
 
 METAL3_WIDTH = 0.3
 METAL4_WIDTH = 0.5

@@ -1,12 +1,8 @@
 #!/usr/bin/env python3
-from diasc.drawing import (VIAS, DrawingError, Drawing, LoneNfet, TransmissionGate, check_size,
-                           finish, generate, mosfet, read_sizes, run, size, snap, switch_options,
-                           switch_parser)
+from diasc.drawing import (LINE_WIDTH, VIAS, DrawingError, Drawing, LoneNfet, TransmissionGate, check_size,
+                           finish, generate, mosfet, read_sizes, run, size, snap, strip_rails, strip_sides,
+                           switch_options, switch_parser)
 
-LINE_WIDTH = 0.23
-# Signals stop half a metal 1 space short of the sides, so that abutted cells
-# join their rails and nothing else.
-EDGE_INSET = 0.07
 METAL_SPACE = 0.14
 
 
@@ -35,8 +31,7 @@ def draw_swgroup(layout, cell, sampling, bottom):
     lone.fill_edges(second, lone.frame.left, frame.right)
     lone.tie_source()
 
-    left = frame.left + EDGE_INSET + LINE_WIDTH / 2
-    right = frame.right - EDGE_INSET - LINE_WIDTH / 2
+    left, right = strip_sides(frame)
     middle_y = first.middle_y
     gate_y = first.nfet.gate_via()[1]
     ports = {}
@@ -95,8 +90,7 @@ def draw_swgroup(layout, cell, sampling, bottom):
     ports["bottom"] = ("met1", right, strip.center().y)
 
     # rails
-    vss = draw.rail("met1", frame.left, frame.right, first.vss, frame.bottom)
-    vdd = draw.rail("met1", frame.left, frame.right, first.vdd, frame.top)
+    vss, vdd = strip_rails(draw, frame, first.vss, first.vdd)
     ports["vss"] = ("met1", vss.center().x, vss.center().y)
     ports["vdd"] = ("met1", vdd.center().x, vdd.center().y)
     return ports
