@@ -1,9 +1,12 @@
 CI time table
 =============
 
-CI must end within 60 minutes on a two-core machine, and the target for the whole run is 40 minutes. Every step of ``.ci/run`` is timed on each run and printed at the end of its log. The table keeps the measured time of each step, so that a step that grows shows up before the limit is reached.
+CI must end within 60 minutes on a two-core machine, and the target for the whole run is 40 minutes. Every step of ``.ci/run`` is timed on each run and printed at the end of its log. The first table keeps the measured time of each step, so that a step that grows shows up before the limit is reached. The second gives a budget on two cores for every step that is still to join, so that the limit is seen before it is reached.
 
-The times below come from one run of ``.ci/run`` on 2026-12-20 in a clean clone of main at commit 44a1245, which added the settle and Monte Carlo benches, ``diasc check dft4`` and the quarter-width fault (issue 10). It was pinned to two cores with ``taskset -c 0,1`` and started with an empty HOME, while other work ran on the machine's other cores. The Python packages were already present, so the install step took no downloads.
+Measured steps
+--------------
+
+The times below come from one run of ``.ci/run`` on 2026-12-20 in a clean clone of main at commit 5f5126f, which split the dft4 schematic into its cells and drew the switch cells and the sampler test cell (issue 15). It was pinned to two cores with ``taskset -c 0,1`` and started with an empty HOME, while other work ran on the machine's other cores. The Python packages were already present, so the install step took no downloads.
 
 .. list-table::
    :header-rows: 1
@@ -14,43 +17,106 @@ The times below come from one run of ``.ci/run`` on 2026-12-20 in a clean clone 
      - Time (s)
    * - install
      - apt packages and pip packages that are missing, the diasc package
-     - 11
+     - 9
    * - netlists
-     - xschem netlists of share2, share2u, sharemul, sampler, tgate and dft4
-     - 1
+     - xschem netlists of share2, share2u, sharemul, sampler, swgroup, tgate, driver, caparray and dft4
+     - 2
    * - layouts
-     - Magic device cells and the klayout.db placement of share2
-     - 1
+     - Magic device cells and the klayout.db drawing of share2, driver, tgate, swgroup and the sampler test cell
+     - 6
    * - pytest
-     - 814 tests and 14 expected failures
-     - 127
+     - 859 tests and 14 expected failures, among them the drawing tests, which run Magic
+     - 120
    * - ``diasc check share2u``
      - feedthrough at tt, ss and ff
-     - 11
+     - 9
    * - ``diasc check sharemul``
      - noise, feedthrough and settling at tt, ss and ff
-     - 54
+     - 44
    * - ``diasc check share2``
      - noise, trnoise, feedthrough and settling at tt, ss and ff
-     - 177
+     - 189
    * - ``diasc check sampler``
      - the two release events and the trnoise transient at tt, ss and ff; the ff transient, with 5 ps holds, takes about 8 minutes of it
-     - 634
+     - 647
    * - ``diasc check dft4 --corners tt``
      - the tone and settle benches at tt and the ten events of bin 1 (the matrix run and one run an event)
-     - 200
+     - 213
+   * - ``signoff run``, drc, lvs and pex
+     - share2, swgroup, tgate, driver and the sampler test cell (drc 106 s, lvs 5 s, pex 5 s)
+     - 116
    * - ``signoff run``, spec
-     - the tone bench at tt, ss and ff, the settle bench at ss and the 30 Monte Carlo samples at tt, besides drc, lvs and pex of share2 (12 s)
-     - 526
+     - the tone bench at tt, ss and ff, the settle bench at ss and the 30 Monte Carlo samples at tt
+     - 496
    * - ``signoff run``, faults
      - ktc_doubled, worst_corner and frozen_weights (their tests), mim_halved (the tone bench again at tt, ss and ff) and switch_quarter (the settle bench at ss, void at once)
-     - 370
+     - 340
    * - total
      -
-     - 2117
+     - 2078
 
-The whole run took 35 minutes 17 seconds, inside the 40-minute target. Against the run of issue 9 (32 minutes 13 seconds) the settle bench and the Monte Carlo samples added 271 s to the spec check, ``diasc check dft4`` at tt took 200 s in place of the 110 s of the event check it now holds, and pytest grew by 23 s. Before it joined, the Monte Carlo deck was timed alone: 30 samples at tt took about 14 s each on one core, and two samples at once 21 s.
+The whole run took 34 minutes 38 seconds, inside the 40-minute target, against 33 minutes 13 seconds for the last run of issue 10 at commit 7e410e4. The drawn cells added 116 s of drc, lvs and pex and about 10 s of drawing tests. The drc of the five cells took 10 s in a run by hand on an idle machine, and the 106 s of this run were not explained.
 
 ``diasc check dft4 --corners tt,ss,ff --mc 30 --seed 7`` is not part of CI. It took 18 minutes on five cores (doc/dft4_check.rst), about an hour of one core, of which the 90 Monte Carlo samples take half.
 
-The generated tables, decks and the first sizing are not made in CI. ``python3 kit/switch_tables.py`` writes the switch tables in 87 s, ``make sampler-table`` writes the sampler table in 431 s with four runs at once, ``make sizing`` writes the sizing in 61 s, and ``make tone-bench`` and ``make settle-bench`` write their decks in about a second (runs of 2026-12-20 on this machine).
+The generated tables, decks and the first sizing are not made in CI. ``python3 kit/switch_tables.py`` writes the switch tables in 87 s, ``make sampler-table`` writes the sampler table in 377 s with four runs at once, ``make sizing`` writes the sizing in 61 s on an idle machine (98 s beside other runs), ``make cell-sizes`` draws and checks the switch cells at three widths in about 60 s, and ``make tone-bench`` and ``make settle-bench`` write their decks in about a second (runs of 2026-12-20 on this machine).
+
+Budget of the steps to join
+---------------------------
+
+Each budget is an estimate on two cores, with the basis it rests on. Each step is timed on two cores before it joins, and the measured time then takes its place in the table above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 10 48
+
+   * - Step to join
+     - Order
+     - Budget (s)
+     - Basis
+   * - drc, lvs and pex of the capacitor array
+     - 6
+     - 150
+     - 64 unit MiMs with their dummies and routing. Sign-off's manual gives 2 to 3 minutes of Magic extraction for 256 MiM units, and the drc of five small cells took 106 s in the run above.
+   * - the array's tests: common centroid, capacitance spread per share group and the flow graph's spur from the extracted array
+     - 6
+     - 60
+     - one extraction of the array, shared with sign-off where it can be, and evaluations of the flow graph
+   * - the floorplan skeleton at four sizes and the area-model test
+     - 6
+     - 90
+     - four drawings of about 120 placed cells each. A switch cell with its Magic devices takes 1 to 4 s to draw here.
+   * - tests of ``diasc size``: the reduced grid and the neighbour check
+     - 7
+     - 120
+     - model evaluations only, no simulation
+   * - switch_quarter on a width that can be quartered
+     - 7
+     - 45
+     - one settle run at ss (45 s on one core), today void at once
+   * - drc, lvs and pex of dft4
+     - 8
+     - 360
+     - 64 MiMs, 160 transistors and their wiring
+   * - the tone bench at tt, ss and ff on the extracted netlist
+     - 8
+     - 250 more than today
+     - 1.5 times the schematic's time of about 230 s a corner on one core. The extracted sampler test cell ran its linearity bench 1.1 times as long as its schematic, and dft4's wiring will add more elements.
+   * - the 30 Monte Carlo samples and the settle bench on the extracted netlist
+     - 8
+     - 135 more than today
+     - 1.5 times today's 14 s a sample and 45 s of settling
+   * - mim_halved on the layout
+     - 8
+     - 250 more than today
+     - the tone bench at three corners on the extracted netlist, as above
+   * - ``diasc check dft4 --corners tt`` on the extracted netlist
+     - 8
+     - 110 more than today
+     - 1.5 times today's 213 s
+   * - total to join
+     -
+     - 1570
+     -
+
+With every step of the table joined, CI would take about 2078 + 1570 = 3650 s, 61 minutes, past the 60-minute limit and far past the 40-minute target. Before step 8 joins, at least 10 minutes must therefore come out of the steps that run today, by making benches cheaper, never by dropping a check. The largest candidates are the ff transient of ``diasc check sampler`` (about 480 s for a cell that the layout does not change), the tone run at tt that ``diasc check dft4`` and sign-off both make (about 200 s), and the drc time of the run above (106 s against 10 s by hand).

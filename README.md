@@ -27,7 +27,7 @@ The machine's `signoff` command is needed. It is the project's sign-off: `make d
 | `blocks/dft4/` | the block description `dft4.yaml`, the sizing `sizing.yaml`, cell sizes, xschem schematics and symbols (dft4 and its cells swgroup, tgate, driver and caparray, share2, and the characterisation cells sampler, share2u and sharemul), benches, the Magic Tcl device generator and the klayout.db cell generators |
 | `kit/` | the ngspice decks and generator of the switch tables |
 | `signoff/` | `dft4.toml`, the locked limits, the pending list |
-| `doc/` | the model manual, the cell checks, the dft4 schematic and its check, the first sizing, the design review table and the CI time table |
+| `doc/` | the model manual, the cell checks, the dft4 schematic and its check, the drawn switch cells, the first sizing, the design review table and the CI time table |
 | `tests/` | pytest, `cases/` for inputs the project writes, `faults/` for deliberate test bugs |
 | `.ci/run` | installs what CI uses and runs `make test` |
 
