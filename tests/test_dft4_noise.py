@@ -314,6 +314,26 @@ def test_nets_of_the_netlist(netlist_nodes):
     assert sum(name.startswith("xdut.sample_") and name.endswith("_b") for name in nodes.names) == 32
 
 
+
+def test_a_bottom_net_that_lands_on_a_pin_fails(tmp_path):
+    # the array's bot0_ip port wired to vss at dft4's top level
+    text = NETLIST.read_text()
+    head = text.index("xcaparray ")
+    call = text[head:text.index(" caparray ", head)]
+    path = tmp_path / "dft4.spice"
+    path.write_text(text.replace(call, call.replace(" bot0_ip ", " vss ")))
+    with pytest.raises(NoiseError, match=r"operand s0_ip1 sits on 1 bottom-plate nets \(vss\), expected one inside"):
+        dft4_noise.netlist_nodes(path, dft4())
+
+
+def test_an_operand_on_two_bottom_nets_fails(tmp_path):
+    text = NETLIST.read_text().replace("XC2 s0_ip1 bot0_ip ", "XC2 s0_ip1 bot0_in ")
+    path = tmp_path / "dft4.spice"
+    path.write_text(text)
+    with pytest.raises(NoiseError, match="operand s0_ip1 sits on 2 bottom-plate nets"):
+        dft4_noise.netlist_nodes(path, dft4())
+
+
 UNIT = 190 * FF
 
 
