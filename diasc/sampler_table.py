@@ -240,6 +240,18 @@ def drawn_sizes(cell):
     return sizes
 
 
+# the layout grid is 5 nm, and a drawn size within a thousandth of it is the one asked for
+DRAWN_TOLERANCE = 5e-6
+
+
+def check_drawn(path, drawn, wanted):
+    """Refuse a drawn cell whose sizes are not those of the point it is run for."""
+    for key, value in drawn.items():
+        if abs(value - wanted[key]) > DRAWN_TOLERANCE:
+            raise TableBuildError(f"{path}: the drawn {key} is {value:g}, the sizing gives {wanted[key]:g}; "
+                                  "run make layouts")
+
+
 def drawn_config(extracted, schematic):
     """A netlist that takes the schematic's parameters around the extracted cell, and a configuration that uses it.
 
@@ -321,12 +333,7 @@ def extracted_main(corner):
         table = load_sampler_table()
         listed = table.figures(corner, *point, track=TRACK, sizes=sizes(point[2]))
         extracted = extract()
-        drawn = drawn_sizes(read_cell(extracted, "sampler"))
-        wanted = {key: sizes(point[2])[key] for key in drawn}
-        off = [key for key in drawn if abs(drawn[key] - wanted[key]) > 1e-6]
-        if off:
-            raise TableBuildError(f"{extracted}: the drawn {off[0]} is {drawn[off[0]]:g}, the sizing gives "
-                                  f"{wanted[off[0]]:g}; run make layouts")
+        check_drawn(extracted, drawn_sizes(read_cell(extracted, "sampler")), sizes(point[2]))
         config, netlist = drawn_config(extracted, NETLIST)
         with ThreadPoolExecutor(max_workers=2) as pool:
             views = list(pool.map(lambda args: extracted_figures(corner, point, supplies, *args),

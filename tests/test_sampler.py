@@ -540,3 +540,26 @@ def test_the_drawn_netlist_takes_the_schematic_parameters(tmp_path, monkeypatch)
     extracted.write_text(EXTRACTED.replace(".subckt sampler", ".subckt swgroup"))
     with pytest.raises(sampler_table.TableBuildError, match="expected one .subckt sampler, found 0"):
         sampler_table.drawn_config(extracted, ROOT / "build" / "netlist" / "sampler.spice")
+
+
+@pytest.mark.parametrize("wb, refused", [(4.0 + 4e-6, False), (4.0 + 6e-6, True), (4.0 - 6e-6, True)])
+def test_a_drawn_size_just_past_the_grid_tolerance_is_refused(wb, refused):
+    drawn = {"cw": 6.9, "cl": 6.9, "wsn": 2.0, "wsp": 4.0, "wb": wb}
+    if refused:
+        with pytest.raises(sampler_table.TableBuildError, match="the drawn wb is (4.00001|3.99999), the sizing gives 4"):
+            sampler_table.check_drawn("sampler.spice", drawn, sampler_table.sizes(2.0))
+    else:
+        sampler_table.check_drawn("sampler.spice", drawn, sampler_table.sizes(2.0))
+
+
+@pytest.mark.parametrize("wb, refused", [(4.0 + 5e-10, False), (4.0 + 2e-9, True), (4.0 - 2e-9, True)])
+def test_a_sizing_just_off_the_table_is_refused(tmp_path, wb, refused):
+    data = yaml.safe_load((ROOT / "blocks" / "dft4" / "sizing.yaml").read_text())
+    data["switches"]["bottom"]["w"] = wb
+    path = tmp_path / "sizing.yaml"
+    path.write_text(yaml.safe_dump(data))
+    if refused:
+        with pytest.raises(sampler_table.TableBuildError, match="the sampler's wb is 4, and the table holds 4 only"):
+            sampler_table.sized_point(load_sizing(path, "dft4"))
+    else:
+        assert sampler_table.sized_point(load_sizing(path, "dft4")) == (0.5, 0.2, 2.0)
