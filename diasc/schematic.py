@@ -177,14 +177,21 @@ def _switches_by_net(graph):
     return found
 
 
-def switch_instances(graph, sizing):
-    """One switch group for every bottom-plate net, one tgate for every processing switch, a driver for each gate."""
+def instance_sizes(sizing):
+    """The parameters of every cell of dft4, as its symbol names them, from the sizing."""
     sampling, bottom = sizing.switches["sampling"], sizing.switches["bottom"]
     processing, driver = sizing.switches["processing"], sizing.switches["driver"]
-    group_sizes = {"wsn": sampling["wn"], "wsp": sampling["wp"], "ls": sampling["l"], "wb": bottom["w"],
-                   "lb": bottom["l"]}
-    driver_sizes = {"wn": driver["wn"], "wp": driver["wp"], "l": driver["l"]}
-    tgate_sizes = {"wn": processing["wn"], "wp": processing["wp"], "l": processing["l"]}
+    return {"swgroup": {"wsn": sampling["wn"], "wsp": sampling["wp"], "ls": sampling["l"], "wb": bottom["w"],
+                        "lb": bottom["l"]},
+            "tgate": {"wn": processing["wn"], "wp": processing["wp"], "l": processing["l"]},
+            "driver": {"wn": driver["wn"], "wp": driver["wp"], "l": driver["l"]},
+            ARRAY: {"cw": sizing.unit_width, "cl": sizing.unit_length}}
+
+
+def switch_instances(graph, sizing):
+    """One switch group for every bottom-plate net, one tgate for every processing switch, a driver for each gate."""
+    sizes = instance_sizes(sizing)
+    group_sizes, driver_sizes, tgate_sizes = sizes["swgroup"], sizes["driver"], sizes["tgate"]
     sampled = _switches_by_net(graph)
 
     def driven(switch):
@@ -295,8 +302,7 @@ def schematic_design(graph, sizing, name="dft4"):
     units = array_units(graph)
     groups, tgates, drivers = switch_instances(graph, sizing)
     ports = array_ports(units)
-    array = Instance(f"x{ARRAY}", ARRAY, {port: port for port in ports},
-                     {"cw": sizing.unit_width, "cl": sizing.unit_length})
+    array = Instance(f"x{ARRAY}", ARRAY, {port: port for port in ports}, instance_sizes(sizing)[ARRAY])
     instances = groups + tgates + drivers + [array]
     placed = place_switches(graph, instances)
     return Design(name, pin_list(graph), instances, units, placed)
@@ -570,7 +576,7 @@ def _array_findings(array, graph, sizing, units):
         wanted[(unit.operand, unit.bottom)] = wanted.get((unit.operand, unit.bottom), 0) + 1
     found = {}
     sizes = {"w": "cw", "l": "cl"}
-    values = {"cw": sizing.unit_width, "cl": sizing.unit_length}
+    values = instance_sizes(sizing)[ARRAY]
     for call in array.calls:
         if call.cell != MIM_MODEL or len(call.nets) != 2:
             findings.append(f"{call.name} in {ARRAY} is a {call.cell} on {len(call.nets)} nets, expected a "
@@ -685,13 +691,7 @@ def netlist_findings(path, graph, sizing, name="dft4", symbol=None):
                             f"{' and '.join(ports[call.name][supply] for supply in SUPPLIES)}")
 
     # sizes
-    sampling, bottom = sizing.switches["sampling"], sizing.switches["bottom"]
-    processing, driver = sizing.switches["processing"], sizing.switches["driver"]
-    sizes = {"swgroup": {"wsn": sampling["wn"], "wsp": sampling["wp"], "ls": sampling["l"], "wb": bottom["w"],
-                         "lb": bottom["l"]},
-             "tgate": {"wn": processing["wn"], "wp": processing["wp"], "l": processing["l"]},
-             "driver": {"wn": driver["wn"], "wp": driver["wp"], "l": driver["l"]},
-             ARRAY: {"cw": sizing.unit_width, "cl": sizing.unit_length}}
+    sizes = instance_sizes(sizing)
     for cell in calls:
         for call in calls[cell]:
             if set(call.parameters) != set(sizes[cell]):
