@@ -10,7 +10,7 @@ endif
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 BLOCK := blocks/dft4
 
-.PHONY: dft4 test install netlists layouts cell-sizes pytest check signoff sizing sampler-table dft4-schematic tone-bench settle-bench clean
+.PHONY: dft4 test install netlists layouts cell-sizes array-check pytest check signoff sizing sampler-table dft4-schematic tone-bench settle-bench clean
 
 dft4: install netlists layouts signoff
 
@@ -55,7 +55,11 @@ $(SWITCH_CELLS:%=build/gds/%.gds): build/gds/%.gds: $(BLOCK)/layout/%.py $(BLOCK
 build/gds/sampler.gds: $(BLOCK)/layout/sampler.py $(BLOCK)/layout/swgroup.py build/gds/driver.gds $(BLOCK)/sizing.yaml $(DRAWING)
 	$(LAYOUT_PYTHON) $< --sizing $(BLOCK)/sizing.yaml --driver build/gds/driver.gds --work build/sampler --out $@
 
-layouts: build/gds/share2.gds $(SWITCH_CELLS:%=build/gds/%.gds) build/gds/sampler.gds
+# the capacitor array, placed from the flow graph by diasc/placement.py
+build/gds/caparray.gds: $(BLOCK)/layout/caparray.py diasc/placement.py diasc/flowgraph.py $(BLOCK)/sizing.yaml $(DRAWING)
+	$(LAYOUT_PYTHON) $< --sizing $(BLOCK)/sizing.yaml --work build/caparray --out $@
+
+layouts: build/gds/share2.gds $(SWITCH_CELLS:%=build/gds/%.gds) build/gds/sampler.gds build/gds/caparray.gds
 
 # the switch cells at the sizing and at three study widths, each run through signoff drc and lvs;
 # the table is committed as doc/switch_cells.rst
@@ -88,7 +92,12 @@ pytest: netlists
 	time $(PYTHON) -m pytest -q -rxX
 
 # the model held to ngspice on the characterisation cells and on dft4 at tt, two benches at once
-check: netlists
+# the extracted capacitor array: capacitance spread per share group, coupling and the flow graph's spur
+array-check: build/gds/caparray.gds build/netlist/caparray.spice
+	signoff extract signoff/dft4.toml caparray
+	time $(PYTHON) -m diasc.arraycheck
+
+check: netlists array-check
 	time diasc check share2u -j 2
 	time diasc check sharemul -j 2
 	time diasc check share2 -j 2

@@ -3,10 +3,13 @@
 `make dft4-schematic` (python3 -m diasc.schematic blocks/dft4/dft4.yaml) writes
 blocks/dft4/xschem/dft4.sch, dft4.sym, caparray.sch and caparray.sym. Every
 operand capacitor is drawn in the capacitor array, one MiM for each unit of
-the graph. Each input wire of each bank has a switch group (its two top-plate
-transmission gates and its bottom-plate switch), every processing switch is a
-tgate, and every transmission gate has a driver instance of its own, so that
-the bottom-plate nets and the inverted phases are nets of the top level.
+the graph. The array also holds one dummy MiM of the unit size for every site
+of the ring that diasc.placement draws around the core, with both plates on
+vss, so that LVS finds the drawn dummies in the schematic. Each input wire of
+each bank has a switch group (its two top-plate transmission gates and its
+bottom-plate switch), every processing switch is a tgate, and every
+transmission gate has a driver instance of its own, so that the bottom-plate
+nets and the inverted phases are nets of the top level.
 """
 
 import re
@@ -15,6 +18,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from diasc.flowgraph import GROUND, PINS, Sample
+from diasc import placement
 
 XSCHEM = Path(__file__).resolve().parents[1] / "blocks" / "dft4" / "xschem"
 COMMAND = "make dft4-schematic (python3 -m diasc.schematic blocks/dft4/dft4.yaml)"
@@ -44,6 +48,7 @@ TGATE_COLUMNS = 8
 ARRAY_ORIGIN = (3200, 0)
 MIM_PITCH = (80, 120)
 MIM_COLUMNS = 8
+DUMMY_GAP = 2
 STUB = 20
 
 
@@ -85,6 +90,7 @@ class Design:
     instances: list
     units: list
     placed: dict = field(default_factory=dict)
+    dummies: tuple = ()
 
     def array_ports(self):
         return array_ports(self.units)
@@ -162,11 +168,20 @@ def array_units(graph):
     return units
 
 
+def array_dummies(graph):
+    """Names of the dummy MiMs, one for every site of the ring around the placed core."""
+    try:
+        sites = placement.dummies(placement.place(graph))
+    except placement.PlacementError as error:
+        raise SchematicError(f"the capacitor array has no placement, so its dummies are unknown: {error}") from None
+    return tuple(f"CD{number}" for number in range(1, len(sites) + 1))
+
+
 def array_ports(units):
-    """The array's ports: its operand nets, then its bottom-plate nets, each in the order first drawn."""
+    """The array's ports: its operand nets, then its bottom-plate nets, each in the order first drawn, then vss."""
     operands = list(dict.fromkeys(unit.operand for unit in units))
     bottoms = list(dict.fromkeys(unit.bottom for unit in units))
-    return tuple(operands + bottoms)
+    return tuple(operands + bottoms + [GROUND])
 
 
 def _switches_by_net(graph):
@@ -305,7 +320,7 @@ def schematic_design(graph, sizing, name="dft4"):
     array = Instance(f"x{ARRAY}", ARRAY, {port: port for port in ports}, instance_sizes(sizing)[ARRAY])
     instances = groups + tgates + drivers + [array]
     placed = place_switches(graph, instances)
-    return Design(name, pin_list(graph), instances, units, placed)
+    return Design(name, pin_list(graph), instances, units, placed, array_dummies(graph))
 
 
 # xschem text
@@ -385,12 +400,14 @@ def schematic_text(design, folder=XSCHEM):
 
 
 def array_symbol_pins(units):
-    """Operand pins on the left and bottom-plate pins on the right of the array's symbol."""
+    """Operand pins on the left, bottom-plate pins on the right and vss below the array's symbol."""
     operands = list(dict.fromkeys(unit.operand for unit in units))
     bottoms = list(dict.fromkeys(unit.bottom for unit in units))
-    top = -(20 * max(len(operands), len(bottoms)) + 40) // 2
+    height = 20 * max(len(operands), len(bottoms)) + 40
+    top, bottom = -height // 2, height // 2
     pins = [Pin(name, "inout", -120, top + 30 + 20 * number) for number, name in enumerate(operands)]
     pins += [Pin(name, "inout", 120, top + 30 + 20 * number) for number, name in enumerate(bottoms)]
+    pins.append(Pin(GROUND, "inout", 0, bottom + 20))
     return pins
 
 
@@ -400,23 +417,37 @@ def _array_template(design):
     return f'template="name=x1 {sizes}"'
 
 
+def _mim_lines(name, x, y, top, bottom, labels):
+    lines = [f"C {{{MIM_SYMBOL}}} {x} {y} 0 0 {{name={name} model=cap_mim_m3_1 W=\"'cw'\" L=\"'cl'\" MF=1 "
+             "spiceprefix=X}"]
+    for net, (y1, y2) in ((top, (y - 30, y - 50)), (bottom, (y + 30, y + 50))):
+        labels.append(net)
+        lines.append(f"N {x} {y1} {x} {y2} {{lab={net}}}")
+        lines.append(f"C {{devices/lab_pin.sym}} {x} {y2} 0 0 {{name=l{len(labels)} lab={net}}}")
+    return lines
+
+
 def array_schematic_text(design):
-    """The capacitor array: a grid of unit MiMs, top plate on the operand, bottom plate on its bottom net."""
+    """The capacitor array: a grid of unit MiMs, top plate on the operand and bottom plate on its bottom net,
+    and below it the dummies of the ring with both plates on vss."""
     lines = _header("schematic") + ["K {type=subcircuit", 'format="@name @pinlist @symname cw=@cw cl=@cl"',
                                     _array_template(design), "}",
                                     "V {}", "S {}", "E {}",
                                     f"T {{generated by {COMMAND}, do not edit by hand}} {PIN_COLUMN} -200 0 0 0.4 0.4 {{}}"]
     lines += _pin_lines([Pin(port, "inout") for port in design.array_ports()])
-    labels = 0
+    labels = []
     for number, unit in enumerate(design.units):
         row, column = divmod(number, MIM_COLUMNS)
-        x, y = MIM_PITCH[0] * column, MIM_PITCH[1] * row
-        lines.append(f"C {{{MIM_SYMBOL}}} {x} {y} 0 0 {{name={unit.name} model=cap_mim_m3_1 W=\"'cw'\" "
-                     "L=\"'cl'\" MF=1 spiceprefix=X}")
-        for net, (y1, y2) in ((unit.operand, (y - 30, y - 50)), (unit.bottom, (y + 30, y + 50))):
-            labels += 1
-            lines.append(f"N {x} {y1} {x} {y2} {{lab={net}}}")
-            lines.append(f"C {{devices/lab_pin.sym}} {x} {y2} 0 0 {{name=l{labels} lab={net}}}")
+        lines += _mim_lines(unit.name, MIM_PITCH[0] * column, MIM_PITCH[1] * row, unit.operand, unit.bottom, labels)
+
+    # dummies of the ring
+    first = (len(design.units) + MIM_COLUMNS - 1) // MIM_COLUMNS + DUMMY_GAP
+    if design.dummies:
+        lines.append(f"T {{dummies of the ring, both plates on {GROUND}}} 0 {MIM_PITCH[1] * first - 110} 0 0 "
+                     "0.3 0.3 {}")
+    for number, name in enumerate(design.dummies):
+        row, column = divmod(number, MIM_COLUMNS)
+        lines += _mim_lines(name, MIM_PITCH[0] * column, MIM_PITCH[1] * (first + row), GROUND, GROUND, labels)
     return "\n".join(lines) + "\n"
 
 
@@ -430,10 +461,14 @@ def array_symbol_text(design):
                                  f"L 4 100 {bottom} -100 {bottom} {{}}", f"L 4 -100 {bottom} -100 {top} {{}}"]
     boxes, texts = [], []
     for pin in pins:
-        inner = -100 if pin.x < 0 else 100
-        lines.append(f"L 4 {pin.x:g} {pin.y:g} {inner} {pin.y:g} {{}}")
         boxes.append(f"B 5 {pin.x - 2.5:g} {pin.y - 2.5:g} {pin.x + 2.5:g} {pin.y + 2.5:g} "
                      f"{{name={pin.name} dir={pin.direction}}}")
+        if not pin.x:
+            lines.append(f"L 4 0 {pin.y:g} 0 {bottom} {{}}")
+            texts.append(f"T {{{pin.name}}} 4 {bottom + 2} 0 0 0.2 0.2 {{}}")
+            continue
+        inner = -100 if pin.x < 0 else 100
+        lines.append(f"L 4 {pin.x:g} {pin.y:g} {inner} {pin.y:g} {{}}")
         texts.append(f"T {{{pin.name}}} {inner + 5 if pin.x < 0 else inner - 5} {pin.y - 7:g} 0 "
                      f"{0 if pin.x < 0 else 1} 0.2 0.2 {{}}")
     texts += [f"T {{@name}} -100 {top - 16} 0 0 0.2 0.2 {{}}", f"T {{@symname}} -100 {bottom + 4} 0 0 0.2 0.2 {{}}",
@@ -562,8 +597,9 @@ def _number_or_none(word):
         return None
 
 
-def _array_findings(array, graph, sizing, units):
-    """Where the array's subcircuit departs from one MiM a unit, on its operand and bottom-plate ports."""
+def _array_findings(array, sizing, units, dummies):
+    """Where the array's subcircuit departs from one MiM a unit on its operand and bottom-plate ports, and
+    one MiM with both plates on vss for each of its dummies."""
     findings = []
     if array.ports != array_ports(units):
         findings.append(f".subckt {ARRAY} has the ports {' '.join(array.ports)}, expected "
@@ -574,6 +610,8 @@ def _array_findings(array, graph, sizing, units):
     wanted = {}
     for unit in units:
         wanted[(unit.operand, unit.bottom)] = wanted.get((unit.operand, unit.bottom), 0) + 1
+    ring = (GROUND, GROUND)
+    wanted[ring] = len(dummies)
     found = {}
     sizes = {"w": "cw", "l": "cl"}
     values = instance_sizes(sizing)[ARRAY]
@@ -590,7 +628,12 @@ def _array_findings(array, graph, sizing, units):
                 findings.append(f"{call.name} in {ARRAY} has {key.upper()}={word or 'nothing'}, the sizing gives "
                                 f"{values[parameter]:g}")
     for nets in sorted(set(wanted) | set(found)):
-        if wanted.get(nets, 0) != found.get(nets, 0):
+        if wanted.get(nets, 0) == found.get(nets, 0):
+            continue
+        if nets == ring:
+            findings.append(f"{ARRAY} has {found.get(nets, 0)} dummy MiMs with both plates on {GROUND}, the ring "
+                            f"of the placement needs {wanted.get(nets, 0)}")
+        else:
             findings.append(f"{ARRAY} has {found.get(nets, 0)} MiMs from {nets[0]} to {nets[1]}, the graph needs "
                             f"{wanted.get(nets, 0)}")
     return findings
@@ -602,8 +645,9 @@ def netlist_findings(path, graph, sizing, name="dft4", symbol=None):
     An empty list means that every switch of the graph is one instance between
     its own nets with its own phase, that every gate's inverted phase comes
     from one driver of that phase, that the array holds one MiM for every unit
-    of every operand on its bottom-plate net, that every instance carries the
-    sizing's sizes, and that the ports are the symbol's pins in its order.
+    of every operand on its bottom-plate net and one dummy MiM on vss for every
+    site of the placement's ring, that every instance carries the sizing's
+    sizes, and that the ports are the symbol's pins in its order.
     """
     subcircuits = read_subcircuits(path)
     missing = [cell for cell in (name, *CELL_PORTS, ARRAY) if cell not in subcircuits]
@@ -611,6 +655,7 @@ def netlist_findings(path, graph, sizing, name="dft4", symbol=None):
         return [f"{path}: no .subckt {cell}" for cell in missing]
     top = subcircuits[name]
     units = array_units(graph)
+    dummies = array_dummies(graph)
     cell_ports = dict(CELL_PORTS)
     cell_ports[ARRAY] = array_ports(units)
     findings = []
@@ -620,7 +665,7 @@ def netlist_findings(path, graph, sizing, name="dft4", symbol=None):
         if subcircuits[cell].ports != ports:
             findings.append(f".subckt {cell} has ports {' '.join(subcircuits[cell].ports)}, "
                             f"expected {' '.join(ports)}")
-    findings += _array_findings(subcircuits[ARRAY], graph, sizing, units)
+    findings += _array_findings(subcircuits[ARRAY], sizing, units, dummies)
     expected = [pin.name for pin in pin_list(graph)]
     if symbol is not None:
         drawn = [pin.name for pin in read_symbol_pins(symbol)]
@@ -678,6 +723,8 @@ def netlist_findings(path, graph, sizing, name="dft4", symbol=None):
     for capacitor in graph.capacitors:
         if capacitor in array and array[capacitor] != capacitor:
             findings.append(f"{calls[ARRAY][0].name} puts operand {capacitor} on net {array[capacitor]}")
+    if array and array[GROUND] != GROUND:
+        findings.append(f"{calls[ARRAY][0].name} puts its {GROUND} port on net {array[GROUND]}")
     gates = sum(switch.kind in ("processing", "sampling") for switch in switches)
     counts = {"tgate": sum(switch.kind == "processing" for switch in switches),
               "swgroup": len(_sample_groups(graph)), "driver": gates}

@@ -7,6 +7,7 @@ from conftest import ROOT
 from diasc import schematic
 from diasc.block import DescriptionError, load_block
 from diasc.flowgraph import ComplexBuilder, FlowGraph, Switch, dft4
+from diasc.placement import dummies, place
 from diasc.schematic import (SchematicError, cell_pins, netlist_findings, read_subcircuits, read_symbol_pins,
                              write_views)
 from diasc.sizing import load_sizing
@@ -15,6 +16,7 @@ XSCHEM = ROOT / "blocks" / "dft4" / "xschem"
 NETLIST = ROOT / "build" / "netlist" / "dft4.spice"
 SIZING = ROOT / "blocks" / "dft4" / "sizing.yaml"
 WIRES = ("ip", "in", "qp", "qn")
+RING = len(dummies(place(dft4())))
 
 # the pin table of the plan, in order
 PINS = (["in_ip", "in_in", "in_qp", "in_qn"] + [f"smp{n}" for n in range(4)] + [f"bot{n}" for n in range(4)]
@@ -68,7 +70,8 @@ def test_netlist_ports_and_cells(top):
     assert subcircuits["tgate"].ports == ("a", "b", "phi", "phib", "vdd", "vss")
     assert subcircuits["driver"].ports == ("in", "out", "vdd", "vss")
     assert subcircuits["caparray"].ports == tuple(PINS[14:46]) + tuple(f"bot{n}_{wire}" for n in range(4)
-                                                                      for wire in WIRES)
+                                                                      for wire in WIRES) + ("vss",)
+    assert calls_of(top, "caparray")[0].nets[-1] == "vss"
     assert len(calls_of(top, "swgroup")) == 16
     assert len(calls_of(top, "tgate")) == 32
     assert len(calls_of(top, "driver")) == 64
@@ -99,13 +102,22 @@ def test_each_switch_group_holds_one_wire_of_one_bank(top):
         assert drivers[nets[2]] == drivers[nets[3]] == nets[1]
 
 
-def test_the_array_holds_two_units_an_operand_on_its_bottom_net():
+def test_the_array_holds_two_units_an_operand_on_its_bottom_net_and_the_ring_dummies():
     array = read_subcircuits(NETLIST)["caparray"]
     assert array.others == []
-    pairs = sorted(call.nets for call in array.calls)
-    assert pairs == sorted((f"s{n}_{wire}{copy}", f"bot{n}_{wire}") for n in range(4) for wire in WIRES
-                           for copy in (1, 2) for _ in range(2))
+    units = [call for call in array.calls if not call.name.startswith("xcd")]
+    ring = [call for call in array.calls if call.name.startswith("xcd")]
+    assert sorted(call.nets for call in units) == sorted((f"s{n}_{wire}{copy}", f"bot{n}_{wire}") for n in range(4)
+                                                         for wire in WIRES for copy in (1, 2) for _ in range(2))
+    assert sorted(call.name for call in ring) == sorted(f"xcd{number}" for number in range(1, RING + 1))
+    assert {call.nets for call in ring} == {("vss", "vss")}
     assert {(call.parameters["w"], call.parameters["l"]) for call in array.calls} == {("'cw'", "'cl'")}
+
+
+def test_the_array_symbol_ends_with_vss():
+    pins = read_symbol_pins(XSCHEM / "caparray.sym")
+    assert len(pins) == 32 + 16 + 1
+    assert (pins[-1].name, pins[-1].direction, pins[-1].x) == ("vss", "inout", 0)
 
 
 def test_every_net_that_a_bench_drives_is_a_top_level_net(top):
@@ -169,6 +181,23 @@ BROKEN = [
     ("XC13 s0_qn1 bot0_qn", "XC13 s0_qn1 bot0_qp", "caparray has 1 MiMs from s0_qn1 to bot0_qn, the graph needs 2"),
     ("XC13 s0_qn1 bot0_qn sky130_fd_pr__cap_mim_m3_1 W='cw' L='cl' MF=1 m=1\n", "",
      "caparray has 1 MiMs from s0_qn1 to bot0_qn, the graph needs 2"),
+    # the dummies of the ring
+    ("XCD36 vss vss sky130_fd_pr__cap_mim_m3_1 W='cw' L='cl' MF=1 m=1\n", "",
+     "caparray has 35 dummy MiMs with both plates on vss, the ring of the placement needs 36"),
+    ("XCD36 vss vss sky130_fd_pr__cap_mim_m3_1 W='cw' L='cl' MF=1 m=1\n",
+     "XCD36 vss vss sky130_fd_pr__cap_mim_m3_1 W='cw' L='cl' MF=1 m=1\n"
+     "XCD37 vss vss sky130_fd_pr__cap_mim_m3_1 W='cw' L='cl' MF=1 m=1\n",
+     "caparray has 37 dummy MiMs with both plates on vss, the ring of the placement needs 36"),
+    ("XCD7 vss vss", "XCD7 vss bot1_qp", "caparray has 1 MiMs from vss to bot1_qp, the graph needs 0"),
+    ("XCD7 vss vss", "XCD7 s2_in2 vss", "caparray has 35 dummy MiMs with both plates on vss"),
+    ("XCD20 vss vss sky130_fd_pr__cap_mim_m3_1 W='cw'", "XCD20 vss vss sky130_fd_pr__cap_mim_m3_1 W=3.45",
+     "xcd20 in caparray has W=3.45, the sizing gives 6.9"),
+    ("XCD20 vss vss sky130_fd_pr__cap_mim_m3_1 W='cw' L='cl'", "XCD20 vss vss sky130_fd_pr__cap_mim_m3_1 W='cw' L=7",
+     "xcd20 in caparray has L=7, the sizing gives 6.9"),
+    ("XCD20 vss vss sky130_fd_pr__cap_mim_m3_1 ", "XCD20 vss vss sky130_fd_pr__cap_mim_m3_2 ",
+     "xcd20 in caparray is a sky130_fd_pr__cap_mim_m3_2 on 2 nets"),
+    ("bot3_qn vss caparray", "bot3_qn vdd caparray", "xcaparray puts its vss port on net vdd"),
+    ("bot3_qp bot3_qn vss  cw=6.9", "bot3_qp bot3_qn  cw=6.9", ".subckt caparray has the ports s0_ip1"),
 ]
 
 
@@ -290,10 +319,27 @@ def test_three_copies_do_not_fit_a_switch_group(tmp_path, sizing):
     assert list(tmp_path.iterdir()) == []
 
 
-def test_the_array_draws_every_unit_of_a_larger_capacitor(tmp_path, sizing):
-    design = schematic.schematic_design(dft4(size=3.0), sizing)
-    assert len(design.units) == 96
-    assert sum(unit.operand == "s2_qn2" and unit.bottom == "bot2_qn" for unit in design.units) == 3
+def test_the_array_draws_every_unit_of_a_larger_capacitor():
+    units = schematic.array_units(dft4(size=3.0))
+    assert len(units) == 96
+    assert sum(unit.operand == "s2_qn2" and unit.bottom == "bot2_qn" for unit in units) == 3
+
+
+def test_the_array_has_a_dummy_for_every_site_of_the_ring(sizing):
+    design = schematic.schematic_design(dft4(), sizing)
+    assert design.dummies == tuple(f"CD{number}" for number in range(1, RING + 1))
+    drawn = schematic.array_schematic_text(design)
+    assert drawn.count("{name=CD") == RING
+    assert design.array_ports()[-1] == "vss"
+
+
+def test_an_array_without_a_placement_is_refused(tmp_path, sizing):
+    message = "the capacitor array has no placement, so its dummies are unknown: s0_ip1 is 3 units"
+    with pytest.raises(SchematicError, match=message):
+        write_views(tmp_path, dft4(size=3.0), sizing)
+    assert list(tmp_path.iterdir()) == []
+    with pytest.raises(SchematicError, match=message):
+        netlist_findings(NETLIST, dft4(size=3.0), sizing)
 
 
 def test_a_capacitor_of_part_units_is_refused(tmp_path, sizing):
