@@ -526,6 +526,133 @@ class FlowGraph:
             return math.inf
         return 20 * math.log10(spur / carrier) if spur > 0 else -math.inf
 
+    # capacitance matrix
+
+    def matrix_maps(self, nets, matrix):
+        """Real maps from the input halves to the voltage of every net over a capacitance matrix, by position.
+
+        matrix is the Maxwell capacitance matrix in F over nets, which must be
+        exactly the graph's capacitors and bottom-plate nets, with ground at
+        0 V. A bank is sampled in four events: its operands are driven from
+        the input pins with its bottom nets at 0, the bottom nets float, the
+        operands float, and the bottom nets are grounded again. Meanwhile the
+        operands of banks still to be sampled track the same pins, and every
+        other bottom net stays grounded. A stage of shares joins the two
+        operands of every share with every bottom net grounded, then opens.
+        A net that no event drives keeps its charge, so a floating net follows
+        a coupled net that is driven. The maps are read after the sampling and
+        after every stage of shares, keyed by the number of operations done.
+        """
+        nets = tuple(nets)
+        matrix = self._checked_matrix(nets, matrix)
+        index = {net: number for number, net in enumerate(nets)}
+        inputs = len(self.inputs)
+        samples = [operation for operation in self.operations if isinstance(operation, Sample)]
+        grounded = {index[bottom]: numpy.zeros(inputs) for bottom in self._bottoms}
+
+        def pins(bank, banks):
+            found = {}
+            for operation in samples:
+                if operation.wire.sample in banks:
+                    column = 4 * bank + WIRES.index(operation.wire.part + operation.wire.sign)
+                    found[index[operation.capacitor]] = numpy.eye(inputs)[column]
+            return found
+
+        # sampling, bank by bank
+        voltages = numpy.zeros((len(nets), inputs))
+        banks = sorted({operation.wire.sample for operation in samples})
+        for bank in banks:
+            later = [other for other in banks if other > bank]
+            own = {index[operation.bottom] for operation in samples if operation.wire.sample == bank}
+            released = {net: row for net, row in grounded.items() if net not in own}
+            for driven in ({**pins(bank, [bank] + later), **grounded},
+                           {**pins(bank, [bank] + later), **released},
+                           {**pins(bank, later), **released},
+                           {**pins(bank, later), **grounded}):
+                voltages = settle_charge(matrix, voltages, driven, names=nets)
+        position = len(samples)
+        maps = {position: voltages.copy()}
+
+        # shares, stage by stage
+        for _, operations in self.stages:
+            if not isinstance(operations[0], Share):
+                continue
+            joined = [(index[operation.first], index[operation.second]) for operation in operations]
+            voltages = settle_charge(matrix, voltages, grounded, joined, nets)
+            voltages = settle_charge(matrix, voltages, grounded, names=nets)
+            position += len(operations)
+            maps[position] = voltages.copy()
+        return maps
+
+    def matrix_widely_linear(self, nets, matrix, copy=1):
+        """The complex map of one output copy over a capacitance matrix, as widely_linear gives it for sizes."""
+        nets = tuple(nets)
+        maps = self.matrix_maps(nets, matrix)
+        keys = sorted(index for index, label in self.outputs if label == copy)
+        if not keys:
+            raise ValueError(f"the graph reads no outputs of copy {copy!r}")
+        index = {net: number for number, net in enumerate(nets)}
+        rows = []
+        for key in keys:
+            output = self.outputs[(key, copy)]
+            if output.position not in maps:
+                raise ValueError(f"output {key} copy {copy} is read after {output.position} operations, which is "
+                                 "not the end of the sampling or of a stage of shares")
+            mapping, holder = maps[output.position], output.holder
+            rows.append((mapping[index[holder.re_p]] - mapping[index[holder.re_n]],
+                         mapping[index[holder.im_p]] - mapping[index[holder.im_n]]))
+        return _complex_map(tuple(keys), rows)
+
+    def matrix_spur_dbc(self, nets, matrix, index, start_phase, copy=1):
+        """spur_dbc over a capacitance matrix, coupling between the nets included."""
+        finite(start_phase=start_phase)
+        return _tone_spur(self.matrix_widely_linear(nets, matrix, copy), index, start_phase, self.samples, copy)
+
+    def _checked_matrix(self, nets, matrix):
+        for name, capacitor in self.capacitors.items():
+            if capacitor.kind != "operand":
+                raise ValueError(f"the matrix model takes operand capacitors only, and {name} is a {capacitor.kind} "
+                                 "capacitor")
+        sampled = set()
+        shared = False
+        for operation in self.operations:
+            if isinstance(operation, Share):
+                shared = True
+            elif not isinstance(operation, Sample):
+                raise ValueError(f"{operation}: the matrix model takes samples and shares only")
+            elif shared:
+                raise ValueError(f"{operation}: the matrix model takes every sample before the first share")
+            elif operation.capacitor in sampled:
+                raise ValueError(f"{operation}: the matrix model takes one sample of each capacitor")
+            else:
+                sampled.add(operation.capacitor)
+        for phase, operations in self.stages:
+            if len({type(operation) for operation in operations}) > 1:
+                raise ValueError(f"phase {phase} holds both samples and shares, which the matrix model does not take")
+        if self.samples == 0:
+            raise ValueError("the graph samples nothing")
+
+        if len(set(nets)) != len(nets):
+            raise ValueError("the matrix names a net twice")
+        wanted = set(self.capacitors) | set(self._bottoms)
+        missing = [net for net in (*self.capacitors, *self._bottoms) if net not in nets]
+        unknown = [str(net) for net in nets if net not in wanted]
+        if missing:
+            raise ValueError(f"the matrix lacks nets {', '.join(missing)}")
+        if unknown:
+            raise ValueError(f"the matrix names nets the graph does not have: {', '.join(unknown)}")
+        try:
+            matrix = numpy.array(matrix, dtype=float)
+        except (TypeError, ValueError):
+            raise ValueError("the capacitance matrix must be numbers in F") from None
+        if matrix.shape != (len(nets), len(nets)):
+            raise ValueError(f"the matrix must be {len(nets)} x {len(nets)} for its nets, got {matrix.shape}")
+        if not numpy.all(numpy.isfinite(matrix)):
+            raise ValueError("the capacitance matrix holds a value that is not finite")
+        if not numpy.allclose(matrix, matrix.T, rtol=0, atol=1e-9 * numpy.max(numpy.abs(matrix))):
+            raise ValueError("the capacitance matrix is not symmetric")
+        return matrix
+
     # noise
 
     def covariances(self, capacitances, temperature):
@@ -684,6 +811,82 @@ class FlowGraph:
                 covariance[:, rows] = covariance[:, rows] @ local.T
                 covariance[numpy.ix_(rows, rows)] += self._injected(operation, values, rows, temperature)
             yield position, operation, mapping, covariance
+
+
+def settle_charge(matrix, voltages, driven, joined=(), names=None):
+    """Net voltages after a switching event, over the Maxwell capacitance matrix of the nets in F.
+
+    voltages holds a row for every net before the event, in any number of
+    columns (a map from the inputs, say). driven maps net numbers to their
+    new rows, and joined lists groups of net numbers that closed switches tie
+    together. Every other net floats with its charge, and every group keeps
+    its total charge. Ground is at 0 V. names, when given, names the nets
+    in a failure.
+    """
+    matrix = numpy.asarray(matrix, dtype=float)
+    voltages = numpy.asarray(voltages, dtype=float)
+    size = len(matrix)
+    nodes, taken = [], set(driven)
+    for group in joined:
+        group = sorted(set(group))
+        if taken & set(group):
+            raise ValueError(f"nets {_named(group, names)} are joined while driven or joined already")
+        taken |= set(group)
+        nodes.append(group)
+    nodes += [[net] for net in range(size) if net not in taken]
+
+    fixed = numpy.zeros_like(voltages)
+    for net, row in driven.items():
+        fixed[net] = row
+    if not nodes:
+        return fixed
+    incidence = numpy.zeros((size, len(nodes)))
+    for column, group in enumerate(nodes):
+        incidence[group, column] = 1.0
+    system = incidence.T @ matrix @ incidence
+    for column, group in enumerate(nodes):
+        if not system[column, column] > 0:
+            raise ValueError(f"floating nets {_named(group, names)} have no capacitance to the rest, so their "
+                             "voltage is not defined")
+    charges = incidence.T @ (matrix @ voltages - matrix @ fixed)
+    try:
+        solved = numpy.linalg.solve(system, charges)
+    except numpy.linalg.LinAlgError:
+        raise ValueError("the floating nets' capacitance matrix is singular") from None
+    return fixed + incidence @ solved
+
+
+def _named(numbers, names):
+    return ", ".join(str(number) if names is None else names[number] for number in numbers)
+
+
+def _complex_map(indices, rows):
+    """A WidelyLinearMap from the real Re and Im rows of each output over the input halves."""
+    samples = len(rows[0][0]) // 4
+    direct = numpy.zeros((len(rows), samples), dtype=complex)
+    conjugate = numpy.zeros((len(rows), samples), dtype=complex)
+    for row, (real, imaginary) in enumerate(rows):
+        # gains on Re x_n and Im x_n, which are held as +-1/2 on the halves
+        a, b = 0.5 * (real[0::4] - real[1::4]), 0.5 * (real[2::4] - real[3::4])
+        c, d = 0.5 * (imaginary[0::4] - imaginary[1::4]), 0.5 * (imaginary[2::4] - imaginary[3::4])
+        direct[row] = 0.5 * ((a + d) + 1j * (c - b))
+        conjugate[row] = 0.5 * ((a - d) + 1j * (c + b))
+    return WidelyLinearMap(tuple(indices), direct, conjugate)
+
+
+def _tone_spur(actual, index, start_phase, samples, copy):
+    if index not in actual.indices:
+        raise ValueError(f"copy {copy!r} has no output {index!r}")
+    tone = numpy.exp(1j * (2 * math.pi * index * numpy.arange(samples) / samples + start_phase))
+    magnitudes = numpy.abs(actual.apply(tone))
+    row = actual.indices.index(index)
+    carrier = magnitudes[row]
+    spur = max(magnitude for number, magnitude in enumerate(magnitudes) if number != row)
+    if carrier == 0 and spur == 0:
+        raise ValueError(f"the tone leaves nothing at any output of copy {copy!r}")
+    if carrier == 0:
+        return math.inf
+    return 20 * math.log10(spur / carrier) if spur > 0 else -math.inf
 
 
 class WireMap:
