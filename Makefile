@@ -10,7 +10,7 @@ endif
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 BLOCK := blocks/dft4
 
-.PHONY: dft4 test install netlists layouts cell-sizes array-check pytest check signoff sizing sampler-table dft4-schematic tone-bench settle-bench clean
+.PHONY: dft4 test install netlists layouts cell-sizes array-check area-model area-report pytest check signoff sizing sampler-table dft4-schematic tone-bench settle-bench clean
 
 dft4: install netlists layouts signoff
 
@@ -66,6 +66,19 @@ layouts: build/gds/share2.gds $(SWITCH_CELLS:%=build/gds/%.gds) build/gds/sample
 cell-sizes: $(SWITCH_CELLS:%=build/netlist/%.spice)
 	time $(LAYOUT_PYTHON) $(BLOCK)/layout/cell_sizes.py
 
+# the dft4 floorplan skeleton at the sizing: the array, the switch strips, the phase and input lines,
+# the ring and the channels the wiring will need
+build/gds/dft4_floorplan.gds: $(BLOCK)/layout/floorplan.py $(BLOCK)/layout/caparray.py $(SWITCH_CELLS:%=$(BLOCK)/layout/%.py) diasc/placement.py $(BLOCK)/sizing.yaml $(DRAWING)
+	$(LAYOUT_PYTHON) $< --sizing $(BLOCK)/sizing.yaml --work build/floorplan --out $@
+
+# the area model from three drawn floorplans, committed as diasc/tables/area.txt; not part of make test
+area-model:
+	time $(LAYOUT_PYTHON) -m diasc.area fit
+
+# the drawn area at the sizing against the area row, and at the least unit of the noise row against the stretch
+area-report:
+	time $(LAYOUT_PYTHON) -m diasc.area report
+
 # the dft4 schematic and symbol from the flow graph and the sizing, both committed
 dft4-schematic:
 	$(PYTHON) -m diasc.schematic $(BLOCK)/dft4.yaml
@@ -97,7 +110,7 @@ array-check: build/gds/caparray.gds build/netlist/caparray.spice
 	signoff extract signoff/dft4.toml caparray
 	time $(PYTHON) -m diasc.arraycheck
 
-check: netlists array-check
+check: netlists array-check area-report
 	time diasc check share2u -j 2
 	time diasc check sharemul -j 2
 	time diasc check share2 -j 2
