@@ -14,7 +14,7 @@ from diasc.budget import START_PHASES_DEGREES, TONE_BINS
 from diasc.cellcheck import CheckError, corner_settings
 from diasc.flowgraph import GROUND, dft4
 from diasc.kit import mim_capacitance
-from diasc.netlist import MIM
+from diasc.netlist import MIM, Capacitor, Wire, joined_lines
 from diasc.tone import COPIES
 from diasc.placement import bottom_nets, share_groups
 
@@ -69,26 +69,6 @@ class ArrayMatrix:
     def coupling(self, first, second):
         """Capacitance in F between two nets."""
         return float(-self.matrix[self._index(first), self._index(second)])
-
-
-@dataclass(frozen=True)
-class Unit:
-    """One MiM line: top and bottom plate nets, width and length in um and its multiplier."""
-    name: str
-    top: str
-    bottom: str
-    width: float
-    length: float
-    count: int
-
-
-@dataclass(frozen=True)
-class Wire:
-    """One extracted wiring capacitor in F."""
-    name: str
-    first: str
-    second: str
-    value: float
 
 
 @dataclass(frozen=True)
@@ -201,12 +181,7 @@ def _read_netlist(path):
     nodes to node 0 through 1e15 ohm, which is left out, and an untapped
     substrate through 1 mohm, which makes it a ground.
     """
-    lines = []
-    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
-        if line.startswith("+") and lines:
-            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:])
-        else:
-            lines.append((number, line))
+    lines = joined_lines(path.read_text(errors="replace").splitlines())
 
     ports, units, wiring, grounds = None, [], [], {GROUND}
     inside = done = False
@@ -256,7 +231,7 @@ def _unit(where, words):
         raise ArrayError(f"{where}: {words[0]} needs w and l in um and whole multipliers") from None
     if not (width > 0 and length > 0 and count >= 1 and count == int(count)):
         raise ArrayError(f"{where}: {words[0]} has w={width:g}, l={length:g} and a multiplier of {count:g}")
-    return Unit(words[0], nets[0], nets[1], width, length, int(count))
+    return Capacitor(words[0], nets[0], nets[1], width, length, int(count))
 
 
 def _number(where, word, unit):

@@ -437,8 +437,8 @@ def cell_labels(layout, cell):
     return found
 
 
-# a finished cell from another GDS, copied with its subcells into layout
-def read_cell(layout, path, name):
+def read_layout(path, name):
+    """The layout of a GDS that holds a cell called name."""
     source = db.Layout()
     try:
         source.read(str(path))
@@ -446,6 +446,12 @@ def read_cell(layout, path, name):
         raise DrawingError(f"{path}: {str(error).splitlines()[0]}") from None
     if not source.has_cell(name):
         raise DrawingError(f"{path}: no cell {name}")
+    return source
+
+
+# a finished cell from another GDS, copied with its subcells into layout
+def read_cell(layout, path, name):
+    source = read_layout(path, name)
     if layout.has_cell(name):
         raise DrawingError(f"{path}: the layout already holds a cell {name}")
     cell = layout.create_cell(name)

@@ -511,20 +511,7 @@ class FlowGraph:
         The tone is x_n = exp(j (2 pi index n / N + start_phase)), start_phase in radians.
         """
         finite(start_phase=start_phase)
-        actual = self.widely_linear(capacitances, copy)
-        if index not in actual.indices:
-            raise ValueError(f"copy {copy!r} has no output {index!r}")
-        samples = self.samples
-        tone = numpy.exp(1j * (2 * math.pi * index * numpy.arange(samples) / samples + start_phase))
-        magnitudes = numpy.abs(actual.apply(tone))
-        row = actual.indices.index(index)
-        carrier = magnitudes[row]
-        spur = max(magnitude for number, magnitude in enumerate(magnitudes) if number != row)
-        if carrier == 0 and spur == 0:
-            raise ValueError(f"the tone leaves nothing at any output of copy {copy!r}")
-        if carrier == 0:
-            return math.inf
-        return 20 * math.log10(spur / carrier) if spur > 0 else -math.inf
+        return _tone_spur(self.widely_linear(capacitances, copy), index, start_phase, self.samples, copy)
 
     # capacitance matrix
 

@@ -113,7 +113,7 @@ def read_cell(path, name=None, parameters=None):
     path = Path(path)
     if not path.is_file():
         raise NetlistError(f"{path}: no such netlist; run make netlists")
-    lines = _joined(path.read_text(errors="replace").splitlines())
+    lines = joined_lines(path.read_text(errors="replace").splitlines())
 
     definitions, current = [], None
     for number, line in lines:
@@ -238,7 +238,8 @@ def _value(path, number, name, key, word, values):
     return word
 
 
-def _joined(lines):
+def joined_lines(lines):
+    """(line number, text) of each line, with SPICE continuation lines (+) joined to the line before."""
     joined = []
     for number, line in enumerate(lines, 1):
         if line.startswith("+") and joined:

@@ -174,15 +174,12 @@ def read_units(path, cell="caparray"):
     """
     import klayout.db as db
 
-    from diasc.drawing import LABELS, LAYERS
+    from diasc.drawing import LABELS, LAYERS, DrawingError, read_layout
 
-    layout = db.Layout()
     try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise PlacementError(f"{path}: {str(error).splitlines()[0]}") from None
-    if not layout.has_cell(cell):
-        raise PlacementError(f"{path}: no cell {cell}")
+        layout = read_layout(path, cell)
+    except DrawingError as error:
+        raise PlacementError(str(error)) from None
     top = layout.cell(cell)
     top.flatten(True)
     extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))

@@ -18,6 +18,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from diasc.flowgraph import GROUND, PINS, Sample
+from diasc.netlist import joined_lines
 from diasc import placement
 
 XSCHEM = Path(__file__).resolve().parents[1] / "blocks" / "dft4" / "xschem"
@@ -552,12 +553,7 @@ def read_subcircuits(path):
     path = Path(path)
     if not path.is_file():
         raise SchematicError(f"{path}: no such netlist; run make netlists")
-    lines = []
-    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
-        if line.startswith("+") and lines:
-            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:])
-        else:
-            lines.append((number, line))
+    lines = joined_lines(path.read_text(errors="replace").splitlines())
 
     found, current = {}, None
     for number, line in lines:

@@ -104,3 +104,53 @@ The figures below are from ``make array-check`` on the array at the 6.9 um unit 
      - -69.7
 
 The coupling, not the spread, sets the array's spur. About 23 fF of each operand's wiring is to vss, most of it to the shields, so the operand node carries about 19 % more than its MiMs.
+
+Floorplan skeleton and area model
+---------------------------------
+
+``blocks/dft4/layout/floorplan.py`` draws the floorplan skeleton of dft4 (``make build/gds/dft4_floorplan.gds``) from the array and the switch cells, each drawn by its own script at the sizes given. The processing transmission gates with their drivers stand in four rows level with each cluster, the phi1 gates left of the array and the phi2 gates right of it. The 16 switch groups with their two drivers each form a band under the array, one row for each input wire and one column for each sample. Each pair of rows faces a band of ten metal 3 lines (smp0 to smp3, bot0 to bot3 and the two inputs of its rows), phi1 and phi2 run down the outer sides, and a vdd and vss ring on metal 4 closes it. The switches are not wired to the array yet. The routing channels between the array and the strips are drawn as reserved regions (layer 236/0), each as wide as the most nets that overlap at any point along it, at a pitch of 0.9 um (0.3 um runs with 0.6 um between them): 18 tracks on the left, 17 on the right and 20 along the bottom.
+
+The area model (``diasc/area.py``) gives the bounding box of that skeleton. Its width is the larger of the core (array, two T-gate strips and fixed parts) and the switch-group band, and its height is the array's plus fixed parts. Every term is linear in the unit side or in the switch widths, and the coefficients are fitted to three skeletons drawn across the search's range by ``make area-model``, which writes ``diasc/tables/area.txt``. The model covers units from 5.9 to 8 um, sampling nfets from 1 to 4 um, processing nfets from 0.42 to 1 um and bottom-plate nfets from 2 to 8 um, and refuses any point outside. ``tests/test_area.py`` draws a fourth skeleton (unit 6.4 by 7.3 um, sampling 2.5 um, processing 0.6 um, bottom 5 um) and holds the model to its drawn area within 2 %. The model reads 31,834 um2 there, as drawn.
+
+``make area-report`` prints the drawn area at the sizing against the area row, and at the least unit that the noise row allows at ss against the stretch row. The least unit comes from the flow graph's bin noise at ss with the high passives, and the MiMs alone. The figures below are from that command on 2026-12-20.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Part
+     - Sizing, 6.9 um unit (um2)
+     - Least unit, 5.9 um (um2)
+     - Share at the sizing
+   * - capacitor array
+     - 14,290
+     - 11,956
+     - 44.5 %
+   * - routing channels
+     - 7,466
+     - 6,934
+     - 23.2 %
+   * - switch strips
+     - 3,089
+     - 2,982
+     - 9.6 %
+   * - left unused by the strips
+     - 2,961
+     - 2,560
+     - 9.2 %
+   * - phase and input lines
+     - 2,180
+     - 2,150
+     - 6.8 %
+   * - supply ring
+     - 2,139
+     - 2,019
+     - 6.7 %
+   * - bounding box
+     - 154.17 x 208.38 um = 32,126
+     - 144.17 x 198.38 um = 28,600
+     -
+
+The area row of 15,000 um2 does not close at the sizing, and the array takes the most room. It takes 95 % of the row on its own, and 6,630 um2 of it are the four channels whose shielded trunks match the operand nets of each share group. The least unit of the noise row (5.9 um, 146.4 fF per operand at nominal passives and 168.4 fF at ss) saves 3,500 um2, far from the 8,000 um2 stretch, because the channels, strips, lines and ring do not shrink with the unit. Note that the operand's 37 fF of array wiring is left out of that noise figure.
+
+The channels of the skeleton are counted, not drawn. Their 0.6 um spacing keeps the runs apart without shields, and the coupling between those runs is not yet known. Channels shielded like the array's trunks would be about 5 um wider on each side.

@@ -143,7 +143,7 @@ A review of the layout plan, made before any dft4 cell was drawn, found the case
    * - LR1
      - serious
      - Share partners, not the copies or the halves, must have equal operand capacitance. In the flow graph Q operand nets 5 fF heavier than the I nets give -38.1 dBc and banks 2 and 3 10 fF heavier give -35.2 dBc, while a copy or half imbalance gives no spur. The total extracted capacitance of every operand net is matched within its share group to a limit from the spur budget, operand runs are spaced or shielded, the spur prediction takes the extracted capacitance matrix, and common centroid is kept per share group in compact clusters.
-     - Step 6: the test of matched capacitance per share group on the drawn array. Step 8: the extracted spur and Monte Carlo rows.
+     - Covered on the drawn array. ``make array-check`` holds the extracted capacitance of every operand net to 1 fF within its share group at tt, ss and ff, prints the largest couplings, and gives the flow graph's spur over the whole extracted matrix (-56.9 dBc at ff, doc/caparray.rst). tests/test_caparray.py reads the drawn GDS back and holds every share pair to a common centroid, and a swapped placement fails. Step 8: the extracted spur and Monte Carlo rows.
    * - LR2
      - serious
      - Under a layout fault sign-off reaches only nets labelled in the top cell, so every net that a bench drives or probes must be a top-level net of dft4.
@@ -155,7 +155,7 @@ A review of the layout plan, made before any dft4 cell was drawn, found the case
    * - LR4
      - serious
      - The area model must come from a drawn floorplan skeleton, held to a drawn floorplan within 2 %, because the capacitor spacing rules and the routing channels set most of the area.
-     - Step 6. The drawn switch cells at three widths each are recorded in doc/switch_cells.rst. The array, the skeleton and the area model test follow.
+     - Covered by the skeleton. The drawn switch cells at three widths each are recorded in doc/switch_cells.rst. The floorplan skeleton with the drawn array is the area model, fitted to three skeletons across the search's range, and tests/test_area.py holds it to a fourth drawn skeleton within 2 % (doc/caparray.rst). The row does not close (P7).
    * - LR5
      - serious
      - CI time: 30 Monte Carlo runs and extraction would take CI past 60 minutes.
@@ -200,3 +200,11 @@ Findings while building
      - moderate
      - The drawn sampler test cell reads 72 % more energy at ss than its schematic (82.3 against 47.8 fJ a sample), because the wiring of smp, the inverted phases and bot adds several femtofarads to nets that the energy model prices by their gate charge alone (doc/cell_checks.rst). The energy row keeps a large margin (1.35 pJ simulated against 8 pJ at tt), so the row is not at risk, but an energy objective of the search would favour the wrong sizes without the wiring.
      - Step 7: the search's energy takes the wiring of the drawn floorplan with the phase lines (LR7). Step 8: the extracted energy row.
+   * - P6
+     - moderate
+     - The drawn array adds 36.8 to 37.6 fF of wiring to every operand net at the 6.9 um unit, 19 % over its two MiMs, most of it to the grounded shields between the trunks (doc/caparray.rst). The spread within each share group is 0.32 to 0.82 fF, under the 1 fF limit, and the flow graph's spur over the extracted matrix is -56.9 dBc at ff, set by the coupling between operand nets and not by the spread. The extra capacitance slows the shares and the sampler and lowers the noise, and the model does not yet know it.
+     - Step 7: the search takes the array's wiring per operand from the drawn array. Step 8: every row on the extracted netlist.
+   * - P7
+     - serious
+     - The drawn floorplan skeleton at the sizing is 32,126 um2, more than twice the 15,000 um2 row, and 28,600 um2 at the least unit of the noise row against the 8,000 um2 stretch. The array alone is 14,290 um2. Its pitch is set by capm.11 between units on different bottom-plate nets, and its area by the four channels of eight shielded trunks that every cluster needs, because the two units of each operand lie point-symmetric about the cluster's centre, so that every two operands of a group cross and a second routing layer (metal 3, 1.34 um from any MiM) is needed. The rest is channels, strips, lines and ring that do not shrink with the unit.
+     - Open. Pending row dft4:spec:area* carries the figures. The search of step 7 can only trade noise and settling against area inside this floorplan. Closing the row needs another array, for instance one with bottom plates shared between neighbours and fewer trunks per channel.

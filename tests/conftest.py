@@ -1,7 +1,11 @@
+import importlib.util
 import os
+import shutil
 import stat
 import sys
 from pathlib import Path
+
+import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -33,3 +37,18 @@ def fake_signoff(tmp_path, content):
     script.write_text(FAKE.format(python=sys.executable, content=content))
     script.chmod(script.stat().st_mode | stat.S_IXUSR)
     return str(script.parent) + os.pathsep + os.environ["PATH"]
+
+
+@pytest.fixture
+def magic():
+    # a drawing test with no Magic must fail, not skip
+    assert shutil.which("magic"), "magic is not on PATH"
+    assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
+
+
+def load_script(path, name):
+    """A layout script of the tree as a module, so that a test can call its functions."""
+    spec = importlib.util.spec_from_file_location(name, path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module

@@ -1,13 +1,10 @@
 import dataclasses
-import importlib.util
-import os
 import re
-import shutil
 import time
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, load_script
 from diasc import area
 from diasc.area import AreaError, Point, area_um2, read_model
 from diasc.block import load_block
@@ -18,18 +15,9 @@ FLOORPLAN = ROOT / "blocks" / "dft4" / "layout" / "floorplan.py"
 CHECK_POINT = Point(6.4, 7.3, 2.5, 0.6, 5.0)
 
 
-@pytest.fixture
-def magic():
-    # a drawing test with no Magic must fail, not skip
-    assert shutil.which("magic"), "magic is not on PATH"
-    assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
-
 
 def floorplan_script():
-    spec = importlib.util.spec_from_file_location("floorplan_script", FLOORPLAN)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return load_script(FLOORPLAN, "floorplan_script")
 
 
 def test_model_holds_to_a_drawn_floorplan(tmp_path, magic):

@@ -1,12 +1,9 @@
 import dataclasses
-import importlib.util
-import os
-import shutil
 
 import pytest
 import yaml
 
-from conftest import ROOT
+from conftest import ROOT, load_script
 from diasc.flowgraph import dft4
 from diasc.placement import (COLUMNS, PlacementError, bottom_nets, centroid_findings, core_size, dummies, place,
                              read_units, share_groups)
@@ -15,17 +12,9 @@ SIZING = ROOT / "blocks" / "dft4" / "sizing.yaml"
 SCRIPT = ROOT / "blocks" / "dft4" / "layout" / "caparray.py"
 
 
-@pytest.fixture
-def magic():
-    assert shutil.which("magic"), "magic is not on PATH"
-    assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
-
 
 def array_script():
-    spec = importlib.util.spec_from_file_location("caparray_script", SCRIPT)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return load_script(SCRIPT, "caparray_script")
 
 
 def unit():

@@ -1,6 +1,5 @@
 import os
 import re
-import shutil
 import subprocess
 import sys
 
@@ -19,12 +18,6 @@ STUDY = {"driver": (0.42, 1.0, 2.0), "tgate": (0.42, 1.0, 2.0), "swgroup": (1.0,
 SWGROUP_PORTS = {"in", "smp", "smpb1", "smpb2", "bot", "bottom", "a", "b", "vdd", "vss"}
 SAMPLER_LABELS = {"in", "smp", "bot", "a", "b", "vdd", "vss", "bottom", "smpb1", "smpb2"}
 
-
-@pytest.fixture
-def magic():
-    # a drawing test with no Magic must fail, not skip
-    assert shutil.which("magic"), "magic is not on PATH"
-    assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
 
 
 def draw_cell(cell, folder, *options):
