@@ -6,7 +6,7 @@ CI must end within 60 minutes on a two-core machine, and the target for the whol
 Measured steps
 --------------
 
-The times below come from one run of ``.ci/run`` on 2026-12-20 in a clean clone of main at commit 5f5126f, which split the dft4 schematic into its cells and drew the switch cells and the sampler test cell (issue 15). It was pinned to two cores with ``taskset -c 0,1`` and started with an empty HOME, while other work ran on the machine's other cores. The Python packages were already present, so the install step took no downloads.
+The times below come from one run of ``.ci/run`` on 2026-12-20 in a clean clone of main at commit 12e90de, which drew the capacitor array, its check and the floorplan skeleton with its area model (issue 16). It was pinned to two cores with ``taskset -c 0,1`` and started with an empty HOME, while other work ran on the machine's other cores. The Python packages were already present, so the install step took no downloads.
 
 .. list-table::
    :header-rows: 1
@@ -17,49 +17,55 @@ The times below come from one run of ``.ci/run`` on 2026-12-20 in a clean clone 
      - Time (s)
    * - install
      - apt packages and pip packages that are missing, the diasc package
-     - 9
+     - 12
    * - netlists
      - xschem netlists of share2, share2u, sharemul, sampler, swgroup, tgate, driver, caparray and dft4
      - 2
    * - layouts
-     - Magic device cells and the klayout.db drawing of share2, driver, tgate, swgroup and the sampler test cell
-     - 6
+     - Magic device cells and the klayout.db drawing of share2, driver, tgate, swgroup, the sampler test cell and the capacitor array
+     - 10
    * - pytest
-     - 859 tests and 14 expected failures, among them the drawing tests, which run Magic
-     - 120
+     - 967 tests and 14 expected failures, among them the drawing tests, which run Magic, the array drawn twice and read back, and one floorplan skeleton drawn for the area model
+     - 167
+   * - ``make array-check``
+     - the array's extraction and its check at tt, ss and ff
+     - 4
+   * - ``make area-report``
+     - two floorplan skeletons drawn, at the sizing and at the least unit of the noise row
+     - 16
    * - ``diasc check share2u``
      - feedthrough at tt, ss and ff
-     - 9
+     - 12
    * - ``diasc check sharemul``
      - noise, feedthrough and settling at tt, ss and ff
-     - 44
+     - 52
    * - ``diasc check share2``
      - noise, trnoise, feedthrough and settling at tt, ss and ff
-     - 189
+     - 231
    * - ``diasc check sampler``
      - the two release events and the trnoise transient at tt, ss and ff; the ff transient, with 5 ps holds, takes about 8 minutes of it
-     - 647
+     - 756
    * - ``diasc check dft4 --corners tt``
      - the tone and settle benches at tt and the ten events of bin 1 (the matrix run and one run an event)
-     - 213
+     - 237
    * - ``signoff run``, drc, lvs and pex
-     - share2, swgroup, tgate, driver and the sampler test cell. Sign-off runs them beside the spec benches, which take the two cores, and reported drc 106 s, lvs 5 s and pex 5 s of wall time. Alone, drc took 8 s.
+     - share2, swgroup, tgate, driver, the sampler test cell and the capacitor array. Sign-off runs them beside the spec benches and reported drc 22 s, lvs 20 s and pex 20 s of wall time.
      - (beside spec)
    * - ``signoff run``, spec
      - the tone bench at tt, ss and ff, the settle bench at ss and the 30 Monte Carlo samples at tt
-     - 496
+     - 581
    * - ``signoff run``, faults
      - ktc_doubled, worst_corner and frozen_weights (their tests), mim_halved (the tone bench again at tt, ss and ff) and switch_quarter (the settle bench at ss, void at once)
-     - 340
+     - 376
    * - total
      -
-     - 2078
+     - 2464
 
-The whole run took 34 minutes 38 seconds, inside the 40-minute target, against 33 minutes 13 seconds for the last run of issue 10 at commit 7e410e4. The drawn cells added about 10 s of drawing tests and 6 s of drawing. Their drc, lvs and pex run beside the spec benches and add little, because the drc of the five cells took 8 s alone (a run in a clean clone with an empty HOME).
+The whole run took 41 minutes 4 seconds, past the 40-minute target and inside the 60-minute limit, against 34 minutes 38 seconds for the last run of issue 15 at commit 5f5126f. The array and the floorplan add about a minute (47 s of tests, 20 s of checks and drawing, a few seconds of drc, lvs and pex). The rest of the difference is in steps that did not change (share2, the sampler check and the spec benches ran 10 to 20 % slower than in the earlier run), which points to the load of the other work on the machine rather than to the change.
 
 ``diasc check dft4 --corners tt,ss,ff --mc 30 --seed 7`` is not part of CI. It took 18 minutes on five cores (doc/dft4_check.rst), about an hour of one core, of which the 90 Monte Carlo samples take half.
 
-The generated tables, decks and the first sizing are not made in CI. ``python3 kit/switch_tables.py`` writes the switch tables in 87 s, ``make sampler-table`` writes the sampler table in 377 s with four runs at once, ``make sizing`` writes the sizing in 61 s on an idle machine (98 s beside other runs), ``make cell-sizes`` draws and checks the switch cells at three widths in about 60 s, and ``make tone-bench`` and ``make settle-bench`` write their decks in about a second (runs of 2026-12-20 on this machine).
+The generated tables, decks and the first sizing are not made in CI. ``python3 kit/switch_tables.py`` writes the switch tables in 87 s, ``make sampler-table`` writes the sampler table in 377 s with four runs at once, ``make sizing`` writes the sizing in 61 s on an idle machine (98 s beside other runs), ``make cell-sizes`` draws and checks the switch cells at three widths in about 60 s, ``make area-model`` draws the three skeletons of the area model in 22 s, and ``make tone-bench`` and ``make settle-bench`` write their decks in about a second (runs of 2026-12-20 on this machine).
 
 Budget of the steps to join
 ---------------------------
@@ -74,18 +80,6 @@ Each budget is an estimate on two cores, with the basis it rests on. Each step i
      - Order
      - Budget (s)
      - Basis
-   * - drc, lvs and pex of the capacitor array
-     - 6
-     - 150
-     - 64 unit MiMs with their dummies and routing. Sign-off's manual gives 2 to 3 minutes of Magic extraction for 256 MiM units.
-   * - the array's tests: common centroid, capacitance spread per share group and the flow graph's spur from the extracted array
-     - 6
-     - 60
-     - one extraction of the array, shared with sign-off where it can be, and evaluations of the flow graph
-   * - the floorplan skeleton at four sizes and the area-model test
-     - 6
-     - 90
-     - four drawings of about 120 placed cells each. A switch cell with its Magic devices takes 1 to 4 s to draw here.
    * - tests of ``diasc size``: the reduced grid and the neighbour check
      - 7
      - 120
@@ -116,7 +110,7 @@ Each budget is an estimate on two cores, with the basis it rests on. Each step i
      - 1.5 times today's 213 s
    * - total to join
      -
-     - 1570
+     - 1270
      -
 
-With every step of the table joined, CI would take about 2078 + 1570 = 3650 s, 61 minutes, past the 60-minute limit and far past the 40-minute target. Before step 8 joins, at least 10 minutes must therefore come out of the steps that run today, by making benches cheaper, never by dropping a check. The largest candidates are the ff transient of ``diasc check sampler`` (about 480 s for a cell that the layout does not change) and the tone run at tt that ``diasc check dft4`` and sign-off both make (about 200 s).
+With every step of the table joined, CI would take about 2464 + 1270 = 3734 s, 62 minutes, past the 60-minute limit and far past the 40-minute target. Before step 8 joins, at least 12 minutes must therefore come out of the steps that run today, by making benches cheaper, never by dropping a check. The largest candidates are the ff transient of ``diasc check sampler`` (about 480 s for a cell that the layout does not change) and the tone run at tt that ``diasc check dft4`` and sign-off both make (about 200 s).
