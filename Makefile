@@ -10,7 +10,7 @@ endif
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 BLOCK := blocks/dft4
 
-.PHONY: dft4 test install netlists layouts cell-sizes array-check area-model area-report pytest check signoff sizing sampler-table dft4-schematic tone-bench settle-bench clean
+.PHONY: dft4 test install netlists layouts cell-sizes array-check area-model area-report layout-caps pytest check signoff sizing sampler-table dft4-schematic tone-bench settle-bench clean
 
 dft4: install netlists layouts signoff
 
@@ -71,6 +71,11 @@ cell-sizes: $(SWITCH_CELLS:%=build/netlist/%.spice)
 build/gds/dft4_floorplan.gds: $(BLOCK)/layout/floorplan.py $(BLOCK)/layout/caparray.py $(SWITCH_CELLS:%=$(BLOCK)/layout/%.py) diasc/placement.py $(BLOCK)/sizing.yaml $(DRAWING)
 	$(LAYOUT_PYTHON) $< --sizing $(BLOCK)/sizing.yaml --work build/floorplan --out $@
 
+# the array's wiring per operand and the floorplan's phase lines from drawn layouts, committed as
+# diasc/tables/layout_caps.txt; not part of make test
+layout-caps: build/netlist/caparray.spice
+	time $(LAYOUT_PYTHON) -m diasc.layout_caps fit
+
 # the area model from three drawn floorplans, committed as diasc/tables/area.txt; not part of make test
 area-model:
 	time $(LAYOUT_PYTHON) -m diasc.area fit
@@ -83,9 +88,10 @@ area-report:
 dft4-schematic:
 	$(PYTHON) -m diasc.schematic $(BLOCK)/dft4.yaml
 
-# the first sizing from the budgets, committed as blocks/dft4/sizing.yaml
+# the least-area sizing, committed as blocks/dft4/sizing.yaml with the sampler table made again at its
+# point, diasc/tables/sampler.txt
 sizing:
-	$(PYTHON) -m diasc.budget $(BLOCK)/dft4.yaml
+	time diasc size dft4 --fs 100e6 --vdd 1.8 --objective area -j 4
 
 # the tone and Monte Carlo decks from the sizing and the dft4 symbol, committed as
 # $(BLOCK)/benches/tone.spice and mc.spice
@@ -97,9 +103,10 @@ tone-bench:
 settle-bench:
 	$(PYTHON) -m diasc.settle deck
 
-# the sampler characterisation table, committed as diasc/tables/sampler.txt; not part of make test
+# the sampler characterisation table, committed as diasc/tables/sampler.txt; not part of make test.
+# SAMPLER_TABLE="--unit W --bottom WB --track NS --out PATH" makes it at another point.
 sampler-table: netlists
-	time $(PYTHON) -m diasc.sampler_table
+	time $(PYTHON) -m diasc.sampler_table $(SAMPLER_TABLE)
 
 pytest: netlists
 	time $(PYTHON) -m pytest -q -rxX

@@ -31,11 +31,11 @@ SCALES = {None: 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k
 OPEN = 1e12
 
 
-# 1 fF: the worst arrangement of a 1 fF spread in every share group gives
-# -50.7 dBc with the kit's smallest unit (low passives, the ff corner), which
-# leaves the -36 dBc spur row 14 dB for capacitor mismatch, settling and the
-# sampler
-SPREAD_LIMIT = 1e-15
+# 0.8 fF: the worst arrangement of a 0.8 fF spread in every share group gives
+# -50.3 dBc with the sizing's unit at its least (6.03 um, low passives, the
+# ff corner), which leaves the -36 dBc spur row 14 dB for capacitor mismatch,
+# settling and the sampler
+SPREAD_LIMIT = 0.8e-15
 
 # relative step of the capacitor sensitivities
 STEP = 1e-4

@@ -42,6 +42,18 @@ def _parser():
             sub.add_argument("-j", "--jobs", type=_positive_count, default=min(2, os.cpu_count() or 1),
                              help="benches run at once, one ngspice thread each")
             sub.add_argument("--root", default=".", help="the project's root")
+        elif name == "size":
+            sub.add_argument("block", help="a block name (blocks/NAME/NAME.yaml) or the path of its description")
+            sub.add_argument("--fs", type=float, required=True, help="sample rate in S/s, the description's")
+            sub.add_argument("--vdd", type=float, required=True, help="supply in V, the description's")
+            sub.add_argument("--objective", default="area", help="what the search makes least: area or energy")
+            sub.add_argument("--out", help="the sizing file, by default the one the description names")
+            sub.add_argument("--seed", type=int, default=7, help="the seed of the search")
+            sub.add_argument("--rounds", type=_positive_count, default=3,
+                             help="times the sampler table is made again where the search lands")
+            sub.add_argument("-j", "--jobs", type=_positive_count, default=min(4, os.cpu_count() or 1),
+                             help="benches run at once when the sampler table is made again")
+            sub.add_argument("--root", default=".", help="the project's root")
         elif name == "explain":
             sub.add_argument("block", help="a block name (blocks/NAME/NAME.yaml) or the path of its description")
             sub.add_argument("--sizing", help="the sizing file, by default the one the description names")
@@ -157,5 +169,8 @@ def main(argv=None):
         return check(args)
     if args.command == "explain":
         return explain(args)
+    if args.command == "size":
+        from diasc.size import run
+        return run(args)
     print(f"diasc {args.command}: not built yet", file=sys.stderr)
     return 3

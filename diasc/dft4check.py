@@ -100,7 +100,8 @@ def tone_rows(model, figures, run):
                                    check.SNDR_TOLERANCE_DB, f"{check.SNDR_TOLERANCE_DB:g} dB"))
     rows.append(check.ceiling_row(cell, "tone", run, "spur, worst tone", "dBc", check.SPUR_CEILING_DBC,
                                   figures["spur_dbc"]))
-    energy = sum(value for _, value in budget.energy_parts(block, sizing, model.sampler, corner, model.table))
+    energy = sum(value for _, value in budget.energy_parts(block, sizing, model.sampler, corner, model.table,
+                                                             layout=False))
     rows.append(check.relative_row(cell, "tone", run, "energy per transform", "pJ", energy, figures["energy_pj"],
                                    check.ENERGY_TOLERANCE))
     return rows
@@ -119,7 +120,7 @@ def _tracking_prediction(model, direction, span):
 def share_error(model, start, span, steps=400):
     """The model's error in % of V_FS of a share from its start voltages after span."""
     capacitance = model.sizing.unit_capacitance(model.corner.passives) * 2
-    resistance = budget.share_resistance(model.sizing, model.corner, model.table)
+    resistance = budget.share_resistance(model.sizing, model.corner, model.table, min(start), max(start))
     v_a, v_b = settling.iterative_share(start[0], start[1], span, resistance, capacitance, steps)
     return 100 * settling.settling_error(v_a, v_b, model.sizing.vfs)
 

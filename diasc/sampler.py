@@ -34,6 +34,8 @@ SIZES = ("cw", "cl", "ls", "wdn", "wdp", "ld", "wb", "lb")
 
 # the tracking model steps this often through the tracking time
 TRACKING_STEPS = 2000
+# voltages at which the tracking loop's resistance is tabulated
+TRACKING_POINTS = 65
 
 
 class SamplerError(Exception):
@@ -194,13 +196,17 @@ def predicted_tracking(table, vdd, wsn, wsp, wb, capacitance, vcm, vfs, duration
     read at the input and the copy's voltage, the bottom switch at 0 V.
     """
     bottom = 2 / table.conductance("nfet_01v8", wb, vdd, 0.0, 0.0)
-
-    def resistance(v_in, v):
-        return float(table.tgate_resistance(wsn, wsp, vdd, v_in, v)) + bottom
-
     high, low = vcm + vfs / 2, vcm - vfs / 2
-    up = settling.iterative_tracking(low, high, duration, resistance, capacitance, steps)
-    down = settling.iterative_tracking(high, low, duration, resistance, capacitance, steps)
+
+    # the input is fixed, so the loop is tabulated once against the copy's voltage
+    def tabulated(v_in):
+        voltages = np.linspace(low, high, TRACKING_POINTS)
+        loop = settling.uniform_interpolation(
+            low, high, table.tgate_resistance(wsn, wsp, vdd, np.full_like(voltages, v_in), voltages) + bottom)
+        return lambda _, v: loop(v)
+
+    up = settling.iterative_tracking(low, high, duration, tabulated(high), capacitance, steps)
+    down = settling.iterative_tracking(high, low, duration, tabulated(low), capacitance, steps)
     return 100 * (high - up) / vfs, 100 * (down - low) / vfs
 
 
@@ -349,6 +355,8 @@ def load_sampler_table(path=None):
         if not equals or key not in SIZES or key in sizes:
             fail(where["sizes"], f"sizes: expected one key=value for each of {', '.join(SIZES)}, found {word!r}")
         sizes[key] = numbers(where["sizes"], f"sizes {key}", [value])[0]
+        if sizes[key] <= 0:
+            fail(where["sizes"], f"sizes: {key} = {sizes[key]:g} is not positive")
     if sorted(sizes) != sorted(SIZES):
         fail(where["sizes"], f"sizes: expected {', '.join(SIZES)}")
     corners = tuple(header["corners"])

@@ -1,11 +1,12 @@
-"""Write diasc/tables/sampler.txt from the sampler, tracking and sampler_energy benches (make sampler-table).
+"""Write the sampler characterisation table from the sampler, tracking and sampler_energy benches (make sampler-table).
 
 Every bench runs through `signoff sim` on the schematic of the sampler cell,
-so that models, corners and seeds are sign-off's, at most four at a time. The
-benches hold no random source, so a run repeats exactly. Every size and the
-timing are passed to the decks, and their own defaults play no part.
+so that models, corners and seeds are sign-off's. The benches hold no random
+source, so a run repeats exactly. Every size and the timing are passed to the
+decks, and their own defaults play no part.
 """
 
+import argparse
 import math
 import os
 import shutil
@@ -13,13 +14,13 @@ import subprocess
 import sys
 import time
 import tomllib
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
 
 from diasc.figures import FigureError, read_figures
 from diasc.netlist import NetlistError, read_cell
-from diasc.sizing import copy_lengths
+from diasc.sizing import LEAST_WIDTH, copy_lengths
 from diasc.sampler import FIGURES, SIZES, TABLE, TRACKING_FIGURES, SamplerTableError, load_sampler_table
 from diasc.sim import run_bench_runs
 
@@ -28,6 +29,7 @@ CONFIG = "signoff/dft4.toml"
 NETLIST = ROOT / "build" / "netlist" / "sampler.spice"
 RUNS = ROOT / "build" / "sampler_table"
 COMMAND = "make sampler-table (python3 -m diasc.sampler_table)"
+MODULE = "python3 -m diasc.sampler_table"
 
 JOBS = 4
 
@@ -47,6 +49,18 @@ CYCLES = 47
 LOAD = 100e-15
 LOAD_TOLERANCE = 0.01
 
+# the least unit side (capm.1), and the grids of the sizes and the tracking time
+LEAST_UNIT = 1.0
+SIZE_GRID = 0.005
+TRACK_GRID = 0.001
+
+# The decks start smp and bot with 100 ps edges and ground the bottom plates
+# again 0.6 ns after track. The sampler deck reads each copy in the middle of
+# the hold that is left of the period, which must last at least LEAST_HOLD.
+EDGE = 0.1e-9
+GROUNDED = 0.6e-9
+LEAST_HOLD = 1e-9
+
 
 class TableBuildError(Exception):
     """A run or result that can't go into the table."""
@@ -60,31 +74,81 @@ def corner_supplies():
         raise TableBuildError(f"{path}: the corners can't be read: {error}") from None
 
 
-def sizes(width):
-    return {**FIXED, "wsn": width, "wsp": PFET_RATIO * width}
+def sizes(width, fixed=FIXED):
+    return {**fixed, "wsn": width, "wsp": PFET_RATIO * width}
 
 
-def plan():
+def fixed_sizes(unit, bottom):
+    """FIXED with a square unit of unit um and a bottom-plate switch of bottom um."""
+    return {**FIXED, "cw": unit, "cl": unit, "wb": bottom}
+
+
+def check_point(unit, bottom, track):
+    """(fixed sizes, track in s) of a unit and a bottom width in um and a tracking time in ns.
+
+    Every complaint names the option of the value it refuses. A value within
+    a millionth of a step of its grid is put on it.
+    """
+    checked = []
+    for option, value, grid, name in (("--unit", unit, SIZE_GRID, "um"), ("--bottom", bottom, SIZE_GRID, "um"),
+                                      ("--track", track, TRACK_GRID, "ns")):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            shown = f"{value:g}" if isinstance(value, (int, float)) and not isinstance(value, bool) else repr(value)
+            raise TableBuildError(f"{option} {shown}: expected a positive number")
+        steps = value / grid
+        if abs(steps - round(steps)) > 1e-6:
+            raise TableBuildError(f"{option} {value:g}: not on the {grid:g} {name} grid")
+        checked.append(round(round(steps) * grid, 6))
+    unit, bottom, track = checked
+
+    if unit < LEAST_UNIT:
+        raise TableBuildError(f"--unit {unit:g}: the unit must be at least {LEAST_UNIT:g} um, "
+                              "the least MiM width (capm.1)")
+    if bottom < LEAST_WIDTH:
+        raise TableBuildError(f"--bottom {bottom:g}: the bottom-plate switch must be at least {LEAST_WIDTH:g} um, "
+                              "the kit's least width")
+    longest = round((PERIOD - GROUNDED - LEAST_HOLD) * 1e9, 6)
+    if not EDGE * 1e9 < track <= longest:
+        raise TableBuildError(f"--track {track:g}: the tracking time must be longer than the {EDGE * 1e9:g} ns "
+                              f"edge of smp and at most {longest:g} ns, to leave {LEAST_HOLD * 1e9:g} ns of hold "
+                              f"in the {PERIOD * 1e9:g} ns period")
+    return fixed_sizes(unit, bottom), track / 1e9
+
+
+def point_name(fixed, track):
+    return f"unit{fixed['cw']:g}_bottom{fixed['wb']:g}_track{track * 1e9:g}"
+
+
+def plan(fixed=FIXED, track=TRACK):
     """[(bench, corner, point, parameters)], point being (vcm, vfs, width), vfs None for the energy bench."""
     runs = []
     for corner in CORNERS:
         for vcm in VCM:
             for width in WIDTHS:
                 for vfs in VFS:
-                    common = {**sizes(width), "vcm": vcm, "vfs": vfs, "track": TRACK}
+                    common = {**sizes(width, fixed), "vcm": vcm, "vfs": vfs, "track": track}
                     runs.append(("sampler", corner, (vcm, vfs, width),
                                  {**common, "period": PERIOD, "samples": SAMPLES, "cycles": CYCLES}))
                     runs.append(("tracking", corner, (vcm, vfs, width), common))
                 runs.append(("sampler_energy", corner, (vcm, None, width),
-                             {**sizes(width), "vcm": vcm, "track": TRACK, "period": PERIOD, "cload": LOAD}))
+                             {**sizes(width, fixed), "vcm": vcm, "track": track, "period": PERIOD, "cload": LOAD}))
     # the long sampler runs go first, so the short ones fill the end
     return sorted(runs, key=lambda run: run[0] != "sampler")
 
 
-def folder(bench, corner, point):
+def plan_lines(planned):
+    """One line for each run: bench, corner and the parameters as `signoff sim --at` passes them."""
+    def text(value):
+        return f"{value:.6g}" if isinstance(value, float) else str(value)
+
+    return [f"{bench} {corner} " + " ".join(f"{key}={text(value)}" for key, value in at.items())
+            for bench, corner, _, at in planned]
+
+
+def folder(bench, corner, point, runs=None):
     vcm, vfs, width = point
     name = f"{corner}_vcm{vcm:g}" + (f"_vfs{vfs:g}" if vfs is not None else "") + f"_w{width:g}"
-    return RUNS / bench / name
+    return (runs or RUNS) / bench / name
 
 
 def run(job, supplies, config=CONFIG, out=None):
@@ -142,10 +206,10 @@ def collect(results):
     return rows
 
 
-def write_table(path, rows, runs, seconds):
-    fixed = " ".join(f"{key}={FIXED[key]:g}" for key in SIZES)
+def write_table(path, rows, runs, seconds, fixed=FIXED, track=TRACK, jobs=JOBS, command=COMMAND):
+    recorded = " ".join(f"{key}={fixed[key]:g}" for key in SIZES)
     lines = [
-        f"# generated by {COMMAND}, do not edit by hand",
+        f"# generated by {command}, do not edit by hand",
         "# benches sampler, tracking and sampler_energy of signoff/dft4.toml through signoff sim on the",
         "# schematic of the sampler cell, with the corners of signoff/dft4.limits.toml",
         f"# sndr_db and spur_dbc: a pseudo-differential pair on a -1 dBFS tone of {CYCLES} cycles over "
@@ -156,10 +220,10 @@ def write_table(path, rows, runs, seconds):
         "# starts to fall, the worse direction and copy; below about 1e-6 % it is the simulator's resolution",
         "# energy_fj: one cell for one sample at a DC input of V_CM, the same for every V_FS",
         "# width is the sampling nfet's in um, the pfet is pfet_ratio times wider",
-        f"# {runs} runs, {JOBS} at a time, took {seconds:.0f} s",
-        f"track {TRACK:g}",
+        f"# {runs} runs, {jobs} at a time, took {seconds:.0f} s",
+        f"track {track:g}",
         f"period {PERIOD:g}",
-        f"sizes {fixed}",
+        f"sizes {recorded}",
         f"pfet_ratio {PFET_RATIO:g}",
         f"tone samples={SAMPLES} cycles={CYCLES}",
         "corners " + " ".join(CORNERS),
@@ -178,7 +242,7 @@ def write_table(path, rows, runs, seconds):
     path.write_text("\n".join(lines) + "\n")
 
 
-def check_written(path, rows):
+def check_written(path, rows, fixed=FIXED, track=TRACK):
     """Read the new table back through the reader and hold every grid point to the runs."""
     try:
         table = load_sampler_table(path)
@@ -186,7 +250,7 @@ def check_written(path, rows):
         raise TableBuildError(f"the reader refuses the new table: {error}") from None
     for (corner, vcm, vfs, width), row in rows.items():
         try:
-            found = table.figures(corner, vcm, vfs, width, track=TRACK, sizes=sizes(width))
+            found = table.figures(corner, vcm, vfs, width, track=track, sizes=sizes(width, fixed))
         except SamplerTableError as error:
             raise TableBuildError(f"the reader refuses a point of the new table: {error}") from None
         for figure in FIGURES:
@@ -202,8 +266,13 @@ SIZING = ROOT / "blocks" / "dft4" / "sizing.yaml"
 RELEASES = ("bottom-plate release", "top-plate release")
 
 
-def sized_point(sizing):
-    """(vcm, vfs, width) of the sizing, which must be a point the table and the drawn cell share."""
+def sized_point(sizing, fixed=None):
+    """(vcm, vfs, width) of the sizing, which must be a point the table and the drawn cell share.
+
+    fixed defaults to the committed table's own sizes, not FIXED.
+    """
+    if fixed is None:
+        fixed = load_sampler_table().sizes
     sampling = sizing.switches["sampling"]
     drawn = {"cw": sizing.unit_width, "cl": sizing.unit_length, "ls": sampling["l"],
              "wdn": sizing.switches["driver"]["wn"], "wdp": sizing.switches["driver"]["wp"],
@@ -213,9 +282,9 @@ def sized_point(sizing):
         raise TableBuildError(f"{sizing.path}: switches.sampling.wp is {sampling['wp']:g} um, and the table "
                               f"holds pfets {PFET_RATIO:g} times the nfet")
     for key, value in drawn.items():
-        if abs(value - FIXED[key]) > 1e-9:
+        if abs(value - fixed[key]) > 1e-9:
             raise TableBuildError(f"{sizing.path}: the sampler's {key} is {value:g}, and the table holds "
-                                  f"{FIXED[key]:g} only")
+                                  f"{fixed[key]:g} only")
     return sizing.vcm, sizing.vfs, sampling["wn"]
 
 
@@ -281,14 +350,14 @@ def drawn_config(extracted, schematic):
     return path.relative_to(ROOT), netlist
 
 
-def extracted_figures(corner, point, supplies, config=CONFIG, netlist=None):
+def extracted_figures(corner, point, supplies, config=CONFIG, netlist=None, fixed=FIXED, track=TRACK):
     """The table's figures and the two release events of the sampler at one point, through one configuration."""
     from diasc.cellcheck import CheckError, SamplerCell, corner_settings, sampler_events
 
     vcm, vfs, width = point
     view = Path(config).stem
     found = {}
-    for job in plan():
+    for job in plan(fixed, track):
         bench, where, (at_vcm, at_vfs, at_width), _ = job
         if where != corner or at_vcm != vcm or at_width != width or at_vfs not in (vfs, None):
             continue
@@ -324,19 +393,20 @@ def extracted_main(corner):
     from diasc.sizing import load_sizing
 
     try:
-        point = sized_point(load_sizing(SIZING, "dft4"))
         supplies = corner_supplies()
         if corner not in supplies:
             raise TableBuildError(f"signoff/dft4.limits.toml: no corner {corner}")
         if shutil.which("signoff") is None:
             raise TableBuildError("the signoff command is not on PATH")
         table = load_sampler_table()
-        listed = table.figures(corner, *point, track=TRACK, sizes=sizes(point[2]))
+        fixed, track = table.sizes, table.track
+        point = sized_point(load_sizing(SIZING, "dft4"), fixed)
+        listed = table.figures(corner, *point, track=track, sizes=sizes(point[2], fixed))
         extracted = extract()
-        check_drawn(extracted, drawn_sizes(read_cell(extracted, "sampler")), sizes(point[2]))
+        check_drawn(extracted, drawn_sizes(read_cell(extracted, "sampler")), sizes(point[2], fixed))
         config, netlist = drawn_config(extracted, NETLIST)
         with ThreadPoolExecutor(max_workers=2) as pool:
-            views = list(pool.map(lambda args: extracted_figures(corner, point, supplies, *args),
+            views = list(pool.map(lambda args: extracted_figures(corner, point, supplies, *args, fixed, track),
                                   ((CONFIG, None), (config, netlist))))
     except (TableBuildError, SamplerTableError, NetlistError, OSError) as error:
         print(f"sampler_table: {error}", file=sys.stderr)
@@ -354,60 +424,141 @@ def extracted_main(corner):
     return 0
 
 
-def main():
+def command_line(fixed, track):
+    """How a table names the command that made it; the committed point keeps the make target."""
+    if fixed == FIXED and math.isclose(track, TRACK, rel_tol=1e-9):
+        return COMMAND
+    return f"{MODULE} --unit {fixed['cw']:g} --bottom {fixed['wb']:g} --track {track * 1e9:g}"
+
+
+def check_jobs(jobs):
+    if isinstance(jobs, bool) or not isinstance(jobs, int) or jobs < 1:
+        raise TableBuildError(f"--jobs {jobs!r}: expected a positive whole number")
+    return jobs
+
+
+def say(message):
+    print(f"sampler_table: {message}", file=sys.stderr, flush=True)
+
+
+def build(fixed, track, out, jobs):
+    """Run every bench of the plan and write the table to out; returns (rows, seconds)."""
     start = time.monotonic()
-    try:
-        if not NETLIST.is_file():
-            raise TableBuildError(f"{NETLIST}: no such netlist; run make netlists")
-        read_cell(NETLIST, "sampler", parameters=copy_lengths(sizes(WIDTHS[0])))
-        supplies = corner_supplies()
-        missing = [corner for corner in CORNERS if corner not in supplies]
-        if missing:
-            raise TableBuildError(f"signoff/dft4.limits.toml: no corner {', '.join(missing)}")
+    if not NETLIST.is_file():
+        raise TableBuildError(f"{NETLIST}: no such netlist; run make netlists")
+    read_cell(NETLIST, "sampler", parameters=copy_lengths(sizes(WIDTHS[0], fixed)))
+    supplies = corner_supplies()
+    missing = [corner for corner in CORNERS if corner not in supplies]
+    if missing:
+        raise TableBuildError(f"signoff/dft4.limits.toml: no corner {', '.join(missing)}")
+    if shutil.which("signoff") is None:
+        raise TableBuildError("the signoff command is not on PATH")
 
-        jobs = plan()
-        print(f"{len(jobs)} runs, {JOBS} at a time", flush=True)
-        results, failures = [], []
-        with ThreadPoolExecutor(max_workers=JOBS) as pool:
-            futures = [pool.submit(run, job, supplies) for job in jobs]
-            for future in futures:
-                try:
-                    results.append(future.result())
-                except TableBuildError as error:
-                    failures.append(str(error))
-        if failures:
-            raise TableBuildError(f"{len(failures)} runs failed, the first: {failures[0]}")
-
-        rows = collect(results)
-        seconds = time.monotonic() - start
-        fresh = TABLE.with_name(TABLE.name + ".new")
+    planned = plan(fixed, track)
+    where = RUNS / point_name(fixed, track)
+    say(f"{len(planned)} runs at a unit of {fixed['cw']:g} um, a bottom switch of {fixed['wb']:g} um and "
+        f"{track * 1e9:g} ns of tracking, {jobs} at a time, in {where}")
+    results = []
+    step = max(1, len(planned) // 10)
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = [pool.submit(run, job, supplies, CONFIG, folder(*job[:3], where)) for job in planned]
+        # the first failure stops the runs not yet started, and those under way finish
         try:
-            write_table(fresh, rows, len(jobs), seconds)
-            check_written(fresh, rows)
+            for future in as_completed(futures):
+                results.append(future.result())
+                if len(results) % step == 0 or len(results) == len(futures):
+                    say(f"{len(results)} of {len(futures)} runs, {time.monotonic() - start:.0f} s")
         except BaseException:
-            fresh.unlink(missing_ok=True)
+            for future in futures:
+                future.cancel()
             raise
-        os.replace(fresh, TABLE)
+
+    rows = collect(results)
+    seconds = time.monotonic() - start
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    fresh = out.with_name(out.name + ".new")
+    try:
+        write_table(fresh, rows, len(planned), seconds, fixed, track, jobs, command_line(fixed, track))
+        check_written(fresh, rows, fixed, track)
+        os.replace(fresh, out)
+    finally:
+        fresh.unlink(missing_ok=True)
+    return rows, seconds
+
+
+def make_table(unit, bottom, track, out, jobs=JOBS):
+    """Make the table at a unit of unit x unit um, a bottom-plate switch of bottom um and track ns of tracking.
+
+    The table goes to out through a temporary file, so that a failure leaves
+    the old one, and its path is returned. Progress goes to stderr. A refused
+    value or a failed run raises TableBuildError.
+    """
+    fixed, track = check_point(unit, bottom, track)
+    check_jobs(jobs)
+    try:
+        build(fixed, track, out, jobs)
+    except (SamplerTableError, NetlistError, OSError) as error:
+        raise TableBuildError(str(error)) from None
+    return Path(out)
+
+
+USAGE = (f"{MODULE} [--unit W] [--bottom WB] [--track NS] [--out PATH] [--jobs N] [--plan]\n"
+         f"       {MODULE} extracted [--corner CORNER]")
+
+
+def number(word):
+    try:
+        return float(word)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{word!r} is not a number") from None
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog=MODULE, usage=USAGE)
+    parser.add_argument("--unit", type=number, default=FIXED["cw"], metavar="W",
+                        help=f"side of the square unit MiM in um ({FIXED['cw']:g})")
+    parser.add_argument("--bottom", type=number, default=FIXED["wb"], metavar="WB",
+                        help=f"width of the bottom-plate nfet in um ({FIXED['wb']:g})")
+    parser.add_argument("--track", type=number, default=round(TRACK * 1e9, 6), metavar="NS",
+                        help=f"tracking time in ns ({TRACK * 1e9:g})")
+    parser.add_argument("--out", type=Path, default=TABLE, metavar="PATH",
+                        help="where the table goes (diasc/tables/sampler.txt)")
+    parser.add_argument("--jobs", type=int, default=JOBS, metavar="N", help=f"runs at a time ({JOBS})")
+    parser.add_argument("--plan", action="store_true", help="print every run with its parameters and run none")
+    args = parser.parse_args(argv)
+    try:
+        fixed, track = check_point(args.unit, args.bottom, args.track)
+        jobs = check_jobs(args.jobs)
+    except TableBuildError as error:
+        parser.error(str(error))
+
+    if args.plan:
+        print("\n".join(plan_lines(plan(fixed, track))))
+        return 0
+    try:
+        rows, seconds = build(fixed, track, args.out, jobs)
     except (TableBuildError, SamplerTableError, NetlistError, OSError) as error:
         print(f"sampler_table: {error}", file=sys.stderr)
         return 1
+    except KeyboardInterrupt:
+        print(f"sampler_table: interrupted, {args.out} is unchanged", file=sys.stderr)
+        return 130
 
     down = sum(1 for row in rows.values() if row["direction"] == "down")
     worst = min(rows.items(), key=lambda item: item[1]["sndr_db"])
+    out = args.out.resolve()
     print(f"tracking: the down direction is the worse in {down} of {len(rows)} rows")
     print(f"least SNDR {worst[1]['sndr_db']:.2f} dB at {worst[0][0]}, V_CM {worst[0][1]:g} V, "
           f"V_FS {worst[0][2]:g} V, width {worst[0][3]:g} um")
-    print(f"wrote {TABLE.relative_to(ROOT)} in {seconds:.0f} s")
+    print(f"wrote {out.relative_to(ROOT) if out.is_relative_to(ROOT) else out} in {seconds:.0f} s")
     return 0
 
 
 if __name__ == "__main__":
     if sys.argv[1:2] == ["extracted"]:
         if len(sys.argv) not in (2, 4) or (len(sys.argv) == 4 and sys.argv[2] != "--corner"):
-            print("usage: python3 -m diasc.sampler_table [extracted [--corner CORNER]]", file=sys.stderr)
+            print(f"usage: {USAGE}", file=sys.stderr)
             sys.exit(2)
         sys.exit(extracted_main(sys.argv[3] if len(sys.argv) == 4 else "ss"))
-    if sys.argv[1:]:
-        print("usage: python3 -m diasc.sampler_table [extracted [--corner CORNER]]", file=sys.stderr)
-        sys.exit(2)
     sys.exit(main())

@@ -524,6 +524,58 @@ def write_views(folder, graph, sizing, name="dft4", cells=XSCHEM):
     return tuple(texts)
 
 
+SAMPLER_DECKS = ("sampler", "tracking", "sampler_energy", "release_noise", "sampler_trnoise")
+BENCHES = XSCHEM.parent / "benches"
+
+
+def deck_defaults(sizing, benches=BENCHES):
+    """Set the .param defaults of the sampler cell's decks to the sizing; returns the decks written."""
+    values = sizing.sampler_parameters()
+    written = []
+    for deck in SAMPLER_DECKS:
+        path = Path(benches) / f"{deck}.spice"
+        lines = path.read_text().splitlines()
+        found = set()
+        for number, line in enumerate(lines):
+            words = line.split()
+            if len(words) == 4 and words[0] == ".param" and words[2] == "=" and words[1] in values:
+                lines[number] = f".param {words[1]} = {_number(values[words[1]])}"
+                found.add(words[1])
+        if found != set(values):
+            raise SchematicError(f"{path}: no .param line for {', '.join(sorted(set(values) - found))}")
+        path.write_text("\n".join(lines) + "\n")
+        written.append(path)
+    return tuple(written)
+
+
+# The drawn cells are drawn at the sizing, and LVS compares each with its own
+# netlist, whose sizes are its symbol's defaults, so those follow the sizing.
+def cell_defaults(sizing, cells=XSCHEM):
+    """Set the template defaults of the cells' symbols to the sizing; returns the symbols written."""
+    sizes = instance_sizes(sizing)
+    sizes["sampler"] = sizing.sampler_instance()
+    written = []
+    for cell, values in sizes.items():
+        if cell == ARRAY:
+            continue
+        path = Path(cells) / f"{cell}.sym"
+        text = path.read_text()
+        lines = text.splitlines()
+        found = [number for number, line in enumerate(lines) if line.startswith('template="name=x1')]
+        if len(found) != 1:
+            raise SchematicError(f"{path}: no one template line to set the sizing's defaults in")
+        old = dict(word.split("=", 1) for word in lines[found[0]][len('template="'):-1].split()[1:])
+        if set(old) != set(values):
+            raise SchematicError(f"{path}: the template names {', '.join(sorted(old))}, the sizing gives "
+                                 f"{', '.join(sorted(values))}")
+        lines[found[0]] = 'template="name=x1 ' + " ".join(f"{key}={_number(values[key])}" for key in old) + '"'
+        new = "\n".join(lines) + ("\n" if text.endswith("\n") else "")
+        if new != text:
+            path.write_text(new)
+        written.append(path)
+    return tuple(written)
+
+
 # netlist check
 
 @dataclass(frozen=True)
@@ -764,6 +816,9 @@ def main(argv=None):
         block = load_block(args.description)
         sizing = load_sizing(block.sizing_path, block.name)
         paths = write_views(args.out or XSCHEM, block.flow_graph(), sizing, block.name)
+        paths += cell_defaults(sizing, args.out or XSCHEM)
+        if not args.out:
+            paths += deck_defaults(sizing)
     except (DescriptionError, SchematicError) as error:
         print(f"schematic: {error}", file=sys.stderr)
         return 2

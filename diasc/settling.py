@@ -283,3 +283,25 @@ def _solve(slope, start, duration):
     if not result.success:
         raise RuntimeError(f"the settling equations could not be solved: {result.message}")
     return tuple(float(v) for v in result.y[:, -1])
+
+
+def uniform_interpolation(low, high, values):
+    """f(v), linear between values taken at evenly spaced voltages from low to high, held flat outside.
+
+    Plain floats, because numpy's interp on one value at a time is what a
+    step-by-step settling loop would spend its time in.
+    """
+    values = [float(value) for value in values]
+    if len(values) < 2 or high < low:
+        raise ValueError("an interpolation needs two values or more over a range that does not run backwards")
+    if high == low:
+        return lambda v: values[0]
+    step = (high - low) / (len(values) - 1)
+    last = len(values) - 2
+
+    def interpolated(v):
+        position = (v - low) / step
+        index = min(max(int(position), 0), last)
+        fraction = min(max(position - index, 0.0), 1.0)
+        return values[index] + (values[index + 1] - values[index]) * fraction
+    return interpolated

@@ -143,4 +143,8 @@ def write_sizing(path, block, header, unit, vcm, vfs, switches, timing):
         lines.append(f"  {name}: {{{values}}}")
     lines.append("timing_ns:")
     lines += [f"  {key}: {timing[key]:g}" for key in TIMING]
-    Path(path).write_text("\n".join(lines) + "\n")
+    # through a temporary file, so that an interrupted write leaves the old sizing
+    path = Path(path)
+    temporary = path.with_name(f".{path.name}.new")
+    temporary.write_text("\n".join(lines) + "\n")
+    temporary.replace(path)

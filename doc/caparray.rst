@@ -60,11 +60,11 @@ Capacitance check
 
 ``make array-check`` extracts the array with ``signoff extract`` and runs ``python3 -m diasc.arraycheck`` on it. At each locked corner it values the MiMs with the model of the kit at that corner's passives and takes the extraction's capacitors as they are, because Magic extracts once. It prints the total capacitance of every operand net (everything from it to every other net and to ground) by share group, the spread in each group, the largest coupling between operand nets of different groups and between operands that never share, and the flow graph's spur over the whole capacitance matrix beside the spur from its diagonal alone. It exits with 1 when a group spreads more than the limit or when the netlist can't be read.
 
-The limit on the spread within a share group is 1 fF. The worst arrangement of a 1 fF spread in every group, with first-order sensitivities of every off-bin output maximised over the spread, gives -50.7 dBc at the low passives of ff. That leaves the -36 dBc spur row 14 dB for capacitor mismatch, settling and the sampler.
+The limit on the spread within a share group is 0.8 fF. The worst arrangement of a 0.8 fF spread in every group, with first-order sensitivities of every off-bin output maximised over the spread, gives -50.3 dBc with the sizing's unit at its least (6.03 um at the low passives of ff). That leaves the -36 dBc spur row 14 dB for capacitor mismatch, settling and the sampler. The limit was 1 fF while the unit was 6.9 um, where the same arrangement gave -50.7 dBc, and it follows the sizing down.
 
 The matrix model runs the graph's events over the capacitance matrix. The bottom-plate net of a bank floats only between its release and the end of its bank's sampling, the operands of banks not yet sampled track the inputs, and every net that no event drives keeps its charge. With a diagonal matrix it gives the flow graph's own spur.
 
-The figures below are from ``make array-check`` on the array at the 6.9 um unit (2026-12-20).
+The figures below are from ``make array-check`` on the array at the sizing's 6.03 um unit (2026-12-21), with those of the first sizing's 6.9 um unit (2026-12-20) in parentheses where they differ.
 
 .. list-table::
    :header-rows: 1
@@ -75,35 +75,35 @@ The figures below are from ``make array-check`` on the array at the 6.9 um unit 
      - ss
      - ff
    * - MiM of an operand (fF)
-     - 198.81
-     - 227.69
-     - 172.20
+     - 152.77 (198.81)
+     - 175.62 (227.69)
+     - 131.82 (172.20)
    * - wiring of an operand net (fF)
-     - 36.75 to 37.58
-     - 36.75 to 37.58
-     - 36.75 to 37.58
+     - 32.50 to 33.26 (36.75 to 37.58)
+     - the same
+     - the same
    * - spread in the groups (fF)
-     - 0.822, 0.579, 0.348, 0.322
+     - 0.767, 0.550, 0.340, 0.327 (0.822, 0.579, 0.348, 0.322)
      - the same
      - the same
    * - largest coupling across groups (fF)
-     - 0.240 (s0_in1, s0_ip2)
-     - 0.240
-     - 0.240
+     - 0.208 (0.240), s0_in1 and s0_ip2
+     - the same
+     - the same
    * - largest coupling between operands that never share (fF)
-     - 0.295 (s0_in1, s0_ip1)
-     - 0.295
-     - 0.295
+     - 0.329 (0.295), s0_in1 and s0_ip1
+     - the same
+     - the same
    * - spur with coupling (dBc)
-     - -57.9
-     - -58.9
-     - -56.9
+     - -57.0 (-57.9)
+     - -58.0 (-58.9)
+     - -55.9 (-56.9)
    * - spur from the diagonal alone (dBc)
-     - -70.7
-     - -71.7
-     - -69.7
+     - -68.2 (-70.7)
+     - -69.2 (-71.7)
+     - -67.2 (-69.7)
 
-The coupling, not the spread, sets the array's spur. About 23 fF of each operand's wiring is to vss, most of it to the shields, so the operand node carries about 19 % more than its MiMs.
+The coupling, not the spread, sets the array's spur. About 20 fF of each operand's wiring is to vss, most of it to the shields, so the operand node carries about 21 % more than its MiMs at the sized unit (19 % at 6.9 um). The sizing takes that wiring from ``diasc/layout_caps.py``, which is fitted to arrays drawn and extracted at three unit sides (``make layout-caps``).
 
 Floorplan skeleton and area model
 ---------------------------------

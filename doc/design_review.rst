@@ -151,7 +151,7 @@ A review of the layout plan, made before any dft4 cell was drawn, found the case
    * - LR3
      - serious
      - No search variable may leave what the sampler table and the area model cover.
-     - Step 7: the tests of ``diasc size`` and the check at the sized point.
+     - Covered by the search. Every variable of ``diasc size`` is bounded by what the area model, the array's wiring model and the sampler table cover, and the sampler table is made again where the search lands until the landed point is the table's (doc/sizing.rst). tests/test_size.py holds the search to a plain grid on a reduced problem and the committed sizing to its neighbours.
    * - LR4
      - serious
      - The area model must come from a drawn floorplan skeleton, held to a drawn floorplan within 2 %, because the capacitor spacing rules and the routing channels set most of the area.
@@ -167,7 +167,7 @@ A review of the layout plan, made before any dft4 cell was drawn, found the case
    * - LR7
      - moderate
      - The energy model prices device gate charge only, and the phase lines add an estimated 1 to 2 pJ at ff.
-     - Step 7: the search's energy takes the phase lines' capacitance from the drawn floorplan. Step 8: the extracted energy row beside the prediction.
+     - Covered in the model. The energy row adds the phase lines of the drawn floorplan skeleton, extracted and fitted over the search's range (``diasc/layout_caps.py``), 0.86 pJ at ff at the sizing. Step 8: the extracted energy row beside the prediction.
 
 Findings while building
 -----------------------
@@ -195,7 +195,7 @@ Findings while building
    * - P4
      - serious
      - At ss one of 30 mismatch samples (seed 7) reads a spur of -32.0 dBc, past the -36 dBc row, because a processing gate of the least width with its threshold drawn high leaves its phi1 share 4.7 % of V_FS short. The first sizing leaves about 12 time constants at ss without mismatch. The median of the 30 samples is also 9 dB worse at ss (-50.7 dBc) than at tt (-59.7 dBc). Sign-off holds spur_mc at tt and the settling row without mismatch, so neither sees it.
-     - Open. Step 7 must bound the settling of the processing gates with their threshold mismatch at ss. Written into the reason of pending row dft4:spec:spur*.
+     - Open. ``diasc size`` does not bound it, because the model holds no transistor mismatch. At the sized point the worst of 30 samples at ss reads -33.7 dBc and the median -41.6 dBc (doc/sizing.rst), with sampling gates half as wide and V_FS half as large as at the first sizing. Written into the reason of pending row dft4:spec:spur*.
    * - P5
      - moderate
      - The drawn sampler test cell reads 72 % more energy at ss than its schematic (82.3 against 47.8 fJ a sample), because the wiring of smp, the inverted phases and bot adds several femtofarads to nets that the energy model prices by their gate charge alone (doc/cell_checks.rst). The energy row keeps a large margin (1.35 pJ simulated against 8 pJ at tt), so the row is not at risk, but an energy objective of the search would favour the wrong sizes without the wiring.
@@ -203,7 +203,7 @@ Findings while building
    * - P6
      - moderate
      - The drawn array adds 36.8 to 37.6 fF of wiring to every operand net at the 6.9 um unit, 19 % over its two MiMs, most of it to the grounded shields between the trunks (doc/caparray.rst). The spread within each share group is 0.32 to 0.82 fF, under the 1 fF limit, and the flow graph's spur over the extracted matrix is -56.9 dBc at ff, set by the coupling between operand nets and not by the spread. The extra capacitance slows the shares and the sampler and lowers the noise, and the model does not yet know it.
-     - Step 7: the search takes the array's wiring per operand from the drawn array. Step 8: every row on the extracted netlist.
+     - Covered in the model. Every operand node of the model carries the wiring of the drawn array at its unit (``diasc/layout_caps.py``), the least of it for noise and the largest for settling. The schematic benches don't, so their noise reads higher than the model's. Step 8: every row on the extracted netlist.
    * - P7
      - serious
      - The drawn floorplan skeleton at the sizing is 32,126 um2, more than twice the 15,000 um2 row, and 28,600 um2 at the least unit of the noise row against the 8,000 um2 stretch. The array alone is 14,290 um2. Its pitch is set by capm.11 between units on different bottom-plate nets, and its area by the four channels of eight shielded trunks that every cluster needs, because the two units of each operand lie point-symmetric about the cluster's centre, so that every two operands of a group cross and a second routing layer (metal 3, 1.34 um from any MiM) is needed. The rest is channels, strips, lines and ring that do not shrink with the unit.

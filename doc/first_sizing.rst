@@ -1,7 +1,7 @@
 First sizing of dft4
 ====================
 
-The first sizing of dft4 is computed by the model from the budgets of the locked limits at tt, ss and ff, before the sizing search exists. It is committed as ``blocks/dft4/sizing.yaml``, which the sampler cell's symbol defaults, the benches and ``diasc explain`` read, and which the dft4 schematic will read. ``make sizing`` writes it again (``python3 -m diasc.budget blocks/dft4/dft4.yaml``, 65 s on this machine).
+The first sizing of dft4 was computed by the model from the budgets of the locked limits at tt, ss and ff, before the sizing search existed, with a layout estimate for the area and no wiring on the operand nodes. It was committed as ``blocks/dft4/sizing.yaml`` until ``diasc size`` replaced it (doc/sizing.rst), and this document keeps it as a record, with the figures of its own runs. The command that wrote it (``python3 -m diasc.budget``) is gone with it.
 
 Sizing
 ------

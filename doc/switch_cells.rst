@@ -115,7 +115,7 @@ tgate    sizing   0.42     0.84              0.15    2.680       4.230        11
 tgate    study    0.42     0.84              0.15    2.680       4.230        11.34       clean
 tgate    study    1        2                 0.15    3.840       4.230        16.24       clean
 tgate    study    2        4                 0.15    5.840       4.230        24.70       clean
-swgroup  sizing   2        4        4        0.15    17.380      4.230        73.52       clean
+swgroup  sizing   1        2        2        0.15    11.380      4.230        48.14       clean
 swgroup  study    1        2        2        0.15    11.380      4.230        48.14       clean
 swgroup  study    2        4        4        0.15    17.380      4.230        73.52       clean
 swgroup  study    4        8        8        0.15    29.380      4.230        124.28      clean

@@ -394,7 +394,7 @@ def test_command_on_a_good_array(tmp_path, capsys):
     assert "largest coupling across share groups: s0_ip1 to s1_qp1, 0.0500 fF" in out
     assert "largest coupling between operands that never share: s0_in1 to s0_ip1, 0.0800 fF" in out
     assert "spur with coupling" in out and "from the diagonal alone" in out
-    assert "every share group spreads 1 fF or less" in out
+    assert f"every share group spreads {SPREAD_LIMIT / FEMTO:g} fF or less" in out
 
 
 @pytest.mark.parametrize("over, code", [(1.001, 1), (0.999, 0)])
@@ -402,7 +402,7 @@ def test_command_holds_the_spread_limit(tmp_path, capsys, over, code):
     path = extracted(tmp_path, wiring=[("s2_qn2", "vss", over * SPREAD_LIMIT)])
     assert arraycheck.main(["--netlist", str(path), "--root", str(ROOT)]) == code
     out = capsys.readouterr().out
-    assert ("over the 1 fF limit" in out) == bool(code)
+    assert (f"over the {SPREAD_LIMIT / FEMTO:g} fF limit" in out) == bool(code)
 
 
 @pytest.mark.parametrize("case", ["missing", "garbled", "internal_node", "wrong_mim"])

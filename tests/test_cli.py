@@ -12,7 +12,7 @@ def run(*words):
                           capture_output=True, text=True, timeout=60)
 
 
-@pytest.mark.parametrize("command", sorted(set(COMMANDS) - {"check", "explain"}))
+@pytest.mark.parametrize("command", sorted(set(COMMANDS) - {"check", "explain", "size"}))
 def test_unbuilt_command_says_so_in_one_line(command):
     result = run(command, "dft4")
     assert result.returncode != 0

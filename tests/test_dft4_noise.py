@@ -10,6 +10,7 @@ from diasc import dft4_noise, events
 from diasc.dft4_noise import HIGH, LOW, Nodes, NoiseError
 from diasc.events import Network, Opening
 from diasc.figures import FigureError, read_figures
+from diasc.sizing import load_sizing
 from diasc.flowgraph import GROUND, PINS, Sample, dft4
 from diasc.noise import BOLTZMANN
 
@@ -72,8 +73,12 @@ def test_states_and_groups_of_every_event():
     states = dft4_noise.dft4_states(ROOT)
     assert [state.name for state in states] == ORDER
     times = [round(state.time * 1e9, 3) for state in states]
-    assert times[:10] == [0.0, 0.2, 10.0, 10.2, 20.0, 20.2, 30.0, 30.2, 47.5, 64.5]
-    assert 64.5 < times[10] < 75.0
+    timing = load_sizing(ROOT / "blocks" / "dft4" / "sizing.yaml").timing
+    # bank 3 is grounded again at 30.5 ns, then each phase follows a gap
+    phi1 = round(30.5 + timing["gap"] + timing["phi1"], 3)
+    phi2 = round(phi1 + timing["gap"] + timing["phi2"], 3)
+    assert times[:10] == [0.0, 0.2, 10.0, 10.2, 20.0, 20.2, 30.0, 30.2, phi1, phi2]
+    assert phi2 < times[10] < 80.0
     for state in states:
         assert set(state.high) == high_by_hand(state.name), state.name
         floating = {frozenset(group) for group in dft4_noise.graph_floating(graph, state.levels)}

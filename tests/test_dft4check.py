@@ -10,10 +10,14 @@ import pytest
 from conftest import ROOT, fake_signoff
 from diasc import budget, check, dft4check, settle, tone
 from diasc.flowgraph import dft4
+from diasc.kit import mim_capacitance
+from diasc.sizing import load_sizing
 
 CELL = SimpleNamespace(name="dft4", corner="ss")
 GRAPH = dft4()
 NAMES = tone.operands(GRAPH)
+# the committed sizing, which the hand figures read
+SIZING = load_sizing(ROOT / "blocks/dft4/sizing.yaml", "dft4")
 
 # a switch table of fixed resistances: the sampling gates, the processing gates and the bottom switch
 SAMPLING_R = 2e3
@@ -22,8 +26,9 @@ BOTTOM_R = 500.0
 
 
 class FixedTable:
+    # vectorised over the voltages, as the real tables are
     def tgate_resistance(self, wn, wp, vg, v_1, v_2):
-        return SAMPLING_R if wn >= 1.0 else PROCESSING_R
+        return np.full(np.shape(v_1), SAMPLING_R if wn >= 1.0 else PROCESSING_R)
 
     def conductance(self, device, width, vg, vs, vd, length=0.15):
         return 1 / BOTTOM_R
@@ -130,10 +135,10 @@ def test_tone_rows_pass_on_the_models_own_figures(models):
 
 
 def test_tone_noise_row_against_hand(models):
-    # 4 kT/C of a 2-unit node at 25 C in uV^2
+    # 4 kT/C of a 2-unit node of the sizing's unit at 25 C in uV^2
     model = models["tt"]
     rows = dft4check.tone_rows(model, tone_figures(model), "run")
-    node = 2 * 2e-15 * (6.9 + 0.15) ** 2
+    node = 2 * mim_capacitance(SIZING.unit_width, SIZING.unit_length)
     assert rows[1].predicted == pytest.approx(4 * 1.380649e-23 * 298.15 / node * 1e12, rel=1e-6)
 
 
@@ -225,10 +230,11 @@ def test_a_slower_share_fails_at_the_row(fixed):
 def test_limit_time_against_one_exponential(fixed):
     capacitance = fixed.sizing.unit_capacitance("high") * 2
     tau = (PROCESSING_R + 2 * BOTTOM_R) * capacitance / 2
-    start = (fixed.sizing.vcm + 0.1, fixed.sizing.vcm - 0.1)
-    # half the difference, 0.1 V of 0.2 V, falls to 0.2 % of 0.2 V after tau ln(250)
+    vfs = SIZING.vfs
+    start = (SIZING.vcm + vfs / 2, SIZING.vcm - vfs / 2)
+    # half the difference, V_FS / 2, falls to 0.2 % of V_FS after tau ln(half / (0.2 % V_FS))
     found = dft4check.limit_time(fixed, start, 0.2, 16e-9)
-    assert found == pytest.approx(tau * math.log(250), rel=1e-3)
+    assert found == pytest.approx(tau * math.log((vfs / 2) / (0.002 * vfs)), rel=1e-3)
     assert dft4check.limit_time(fixed, start, 1e-9, 16e-9) is None
 
 
@@ -249,7 +255,7 @@ def test_model_spurs_against_the_flow_graph(models):
     # the worst spur of a draw over the bins and both copies, against the graph's own spur of each
     model = models["tt"]
     found = dft4check.model_spurs(model, draws=3, seed=5)
-    graph, drawn = budget.mismatch_draws(model.block, 6.9, 6.9, model.corner, 3, 5)
+    graph, drawn = budget.mismatch_draws(model.block, SIZING.unit_width, SIZING.unit_length, model.corner, 3, 5)
     phase = math.radians(22.5)
     for value, one in zip(found, drawn):
         assert value == pytest.approx(max(graph.spur_dbc(one, index, phase, copy) for index in (1, 2, 3)

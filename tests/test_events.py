@@ -9,6 +9,7 @@ from conftest import ROOT, fake_signoff
 from diasc import cellcheck, check, events
 from diasc.events import Event, EventError, Network
 from diasc.figures import FigureError, read_figures
+from diasc.sizing import load_sizing
 from diasc.noise import BOLTZMANN
 
 KELVIN = 298.15
@@ -371,8 +372,10 @@ def test_sampler_decks_must_agree_on_sizes(tmp_path):
     for deck in cellcheck.SAMPLER_DECKS:
         (benches / deck).write_text((ROOT / "blocks" / "dft4" / "benches" / deck).read_text())
     trnoise = benches / "sampler_trnoise.spice"
-    trnoise.write_text(trnoise.read_text().replace(".param wb = 4\n", ".param wb = 3\n"))
-    with pytest.raises(cellcheck.CheckError, match="wb = 3, expected 4"):
+    wb = load_sizing(ROOT / "blocks" / "dft4" / "sizing.yaml").switches["bottom"]["w"]
+    assert wb != 3
+    trnoise.write_text(trnoise.read_text().replace(f".param wb = {wb:g}\n", ".param wb = 3\n"))
+    with pytest.raises(cellcheck.CheckError, match=f"wb = 3, expected {wb:g}"):
         cellcheck.sampler_parameters(tmp_path)
     trnoise.write_text(trnoise.read_text().replace(".param wb = 3\n", ""))
     with pytest.raises(cellcheck.CheckError, match="no .param wb"):
@@ -419,9 +422,12 @@ def test_sampler_noise_by_hand(tmp_path):
     cell = sampler_cell(tmp_path)
     fast, slow, top, bottom = cellcheck._sampler_noise(cell, 0.7)
     copy = cellcheck._mim(cell, "a")
-    on = cell.table.tgate_resistance(2, 4, cell.vdd, 0.7, 0.7)
-    ground = 1 / cell.table.conductance("nfet_01v8", 4, cell.vdd, 0, 0)
-    assert copy == pytest.approx(2 * 2e-15 * 7.05 ** 2)
+    sizing = load_sizing(ROOT / "blocks" / "dft4" / "sizing.yaml")
+    sampling, bottom_switch = sizing.switches["sampling"], sizing.switches["bottom"]
+    on = cell.table.tgate_resistance(sampling["wn"], sampling["wp"], cell.vdd, 0.7, 0.7)
+    ground = 1 / cell.table.conductance("nfet_01v8", bottom_switch["w"], cell.vdd, 0, 0)
+    # two units of 2 fF/um2, each side grown by 0.15 um at nominal passives
+    assert copy == pytest.approx(2 * 2e-15 * (sizing.unit_width + 0.15) * (sizing.unit_length + 0.15))
     assert (fast, slow) == pytest.approx((on * copy, (ground + on / 2) * 2 * copy))
     assert (top, bottom) == pytest.approx((4 * BOLTZMANN * cell.kelvin * on, 4 * BOLTZMANN * cell.kelvin * ground))
 

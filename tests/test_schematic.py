@@ -177,7 +177,7 @@ BROKEN = [
      "63 driver instances, and the graph needs 64"),
     # the array
     ("XC13 s0_qn1 bot0_qn sky130_fd_pr__cap_mim_m3_1 W='cw' L='cl'",
-     "XC13 s0_qn1 bot0_qn sky130_fd_pr__cap_mim_m3_1 W='cw' L=3.45", "xc13 in caparray has L=3.45, the sizing gives 6.9"),
+     "XC13 s0_qn1 bot0_qn sky130_fd_pr__cap_mim_m3_1 W='cw' L=3.45", "xc13 in caparray has L=3.45, the sizing gives 6.03"),
     ("XC13 s0_qn1 bot0_qn", "XC13 s0_qn1 bot0_qp", "caparray has 1 MiMs from s0_qn1 to bot0_qn, the graph needs 2"),
     ("XC13 s0_qn1 bot0_qn sky130_fd_pr__cap_mim_m3_1 W='cw' L='cl' MF=1 m=1\n", "",
      "caparray has 1 MiMs from s0_qn1 to bot0_qn, the graph needs 2"),
@@ -191,13 +191,13 @@ BROKEN = [
     ("XCD7 vss vss", "XCD7 vss bot1_qp", "caparray has 1 MiMs from vss to bot1_qp, the graph needs 0"),
     ("XCD7 vss vss", "XCD7 s2_in2 vss", "caparray has 35 dummy MiMs with both plates on vss"),
     ("XCD20 vss vss sky130_fd_pr__cap_mim_m3_1 W='cw'", "XCD20 vss vss sky130_fd_pr__cap_mim_m3_1 W=3.45",
-     "xcd20 in caparray has W=3.45, the sizing gives 6.9"),
+     "xcd20 in caparray has W=3.45, the sizing gives 6.03"),
     ("XCD20 vss vss sky130_fd_pr__cap_mim_m3_1 W='cw' L='cl'", "XCD20 vss vss sky130_fd_pr__cap_mim_m3_1 W='cw' L=7",
-     "xcd20 in caparray has L=7, the sizing gives 6.9"),
+     "xcd20 in caparray has L=7, the sizing gives 6.03"),
     ("XCD20 vss vss sky130_fd_pr__cap_mim_m3_1 ", "XCD20 vss vss sky130_fd_pr__cap_mim_m3_2 ",
      "xcd20 in caparray is a sky130_fd_pr__cap_mim_m3_2 on 2 nets"),
     ("bot3_qn vss caparray", "bot3_qn vdd caparray", "xcaparray puts its vss port on net vdd"),
-    ("bot3_qp bot3_qn vss  cw=6.9", "bot3_qp bot3_qn  cw=6.9", ".subckt caparray has the ports s0_ip1"),
+    ("bot3_qp bot3_qn vss  cw=6.03", "bot3_qp bot3_qn  cw=6.03", ".subckt caparray has the ports s0_ip1"),
 ]
 
 
@@ -381,3 +381,22 @@ def test_garbled_symbol_fails_with_its_line(tmp_path, line, message):
 def test_missing_symbol(tmp_path):
     with pytest.raises(SchematicError, match="no such symbol"):
         read_symbol_pins(tmp_path / "none.sym")
+
+
+def test_cell_symbols_default_to_the_sizing(tmp_path, sizing):
+    import shutil
+
+    from diasc.schematic import cell_defaults
+
+    for cell in ("swgroup", "tgate", "driver", "sampler"):
+        shutil.copy(XSCHEM / f"{cell}.sym", tmp_path)
+    before = {path.name: path.read_text() for path in tmp_path.iterdir()}
+    cell_defaults(sizing, tmp_path)
+    assert {path.name: path.read_text() for path in tmp_path.iterdir()} == before, "run make dft4-schematic"
+    text = (tmp_path / "swgroup.sym").read_text()
+    (tmp_path / "swgroup.sym").write_text(text.replace("x1 wsn=", "x1 wsn=9"))
+    cell_defaults(sizing, tmp_path)
+    assert (tmp_path / "swgroup.sym").read_text() == text
+    (tmp_path / "tgate.sym").write_text(text.replace('template="name=x1', 'template="name=x2'))
+    with pytest.raises(SchematicError, match="template"):
+        cell_defaults(sizing, tmp_path)

@@ -221,3 +221,17 @@ def test_swap_helps_with_voltage_dependent_halves(tgate, v_cm, swing):
     plain = abs((a_plus - a_minus) - (b_plus - b_minus))
     swapped = abs(numpy.subtract(*swapped_copies(a_plus, a_minus, b_plus, b_minus)))
     assert swapped <= plain
+
+
+def test_uniform_interpolation():
+    from diasc.settling import uniform_interpolation
+
+    f = uniform_interpolation(0.4, 0.6, [10.0, 20.0, 40.0])
+    assert f(0.4) == 10.0 and f(0.5) == 20.0 and f(0.6) == 40.0
+    assert f(0.45) == pytest.approx(15.0) and f(0.575) == pytest.approx(35.0)
+    assert f(0.3) == 10.0 and f(0.7) == 40.0
+    assert uniform_interpolation(0.5, 0.5, [7.0, 7.0])(0.9) == 7.0
+    with pytest.raises(ValueError):
+        uniform_interpolation(0.6, 0.4, [1.0, 2.0])
+    with pytest.raises(ValueError):
+        uniform_interpolation(0.4, 0.6, [1.0])

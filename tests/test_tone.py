@@ -24,6 +24,9 @@ UNIT = mim_capacitance(6.9, 6.9)
 NOMINAL = {name: 2 * UNIT for name in NAMES}
 TONES = [frame for frame in PLAN.frames if frame.kind == "tone"]
 STATICS = [frame for frame in PLAN.frames if frame.kind == "static"]
+# the sizing's timing in ns, and its phase edges in s over one frame
+TIMING = SIZING.timing
+EDGES, FRAME = SIZING.phases(tone.PERIODS, tone.SAMPLE_PERIOD)
 
 # the capacitor of the halved-capacitor fault, a Q operand of bank 0, which a
 # tone at zero phase would leave empty (design review DR4)
@@ -107,11 +110,16 @@ def test_tone_frames_sample_the_planned_tones():
         assert np.delete(np.abs(exact), frame.index).max() < 1e-15
 
 
-def test_bank_zero_tracks_for_five_ns_from_the_start():
-    assert PLAN.origin(0) == pytest.approx(5e-9)
+def test_bank_zero_tracks_for_the_sizings_tracking_time_from_the_start():
+    track = TIMING["track"] * 1e-9
+    assert PLAN.origin(0) == pytest.approx(track)
     assert PLAN.frame == pytest.approx(80e-9)
-    assert PLAN.instants(PLAN.frames[1]) == pytest.approx(85e-9 + np.arange(4) * 10e-9)
-    assert PLAN.read == pytest.approx(69.5e-9)
+    assert PLAN.instants(PLAN.frames[1]) == pytest.approx(track + 80e-9 + np.arange(4) * 10e-9)
+    # read half the read-out after phi2 ends: bank 3 at 30 ns, its release and grounding, a gap
+    # before phi1, phi1, a gap, phi2
+    read = 30 + TIMING["release"] + TIMING["ground"] + 2 * TIMING["gap"] + TIMING["phi1"] + TIMING["phi2"] + \
+        TIMING["readout"] / 2
+    assert PLAN.read == pytest.approx(read * 1e-9)
 
 
 def test_static_frames_drive_every_output_apart():
@@ -134,15 +142,18 @@ def test_static_frames_drive_every_output_apart():
 
 def test_charge_windows_run_from_rising_to_falling_edge_starts():
     frame = PLAN.frames[tone.ENERGY_FRAME]
-    origin = frame.origin
+    # each window starts and stops half an edge before the edge middles
+    start = frame.origin - TIMING["edge"] * 1e-9 / 2
+    track = TIMING["track"] * 1e-9
     windows = PLAN.charge_windows(frame)
-    assert windows["vdd"] == pytest.approx((origin - 5.05e-9, origin + 74.95e-9))
-    assert windows["smp0"] == pytest.approx((origin - 5.05e-9, origin + 0.15e-9))
-    assert windows["smp3"] == pytest.approx((origin - 5.05e-9, origin + 30.15e-9))
-    assert windows["bot0"] == pytest.approx((origin + 0.45e-9, origin + 79.95e-9))
-    assert windows["bot2"] == pytest.approx((origin + 20.45e-9, origin + 99.95e-9))
-    assert windows["phi1"] == pytest.approx((origin + 30.95e-9, origin + 47.45e-9))
-    assert windows["phi2"] == pytest.approx((origin + 47.95e-9, origin + 64.45e-9))
+    assert windows["vdd"] == pytest.approx((start - track, start - track + FRAME))
+    # smp rises at the last track of the frame before, bot falls at its instant and rises the frame after
+    assert windows["smp0"] == pytest.approx((start - track, start + EDGES["smp0"][1]))
+    assert windows["smp3"] == pytest.approx((start - track, start + EDGES["smp3"][1]))
+    assert windows["bot0"] == pytest.approx((start + EDGES["bot0"][0], start + EDGES["bot0"][1] + FRAME))
+    assert windows["bot2"] == pytest.approx((start + EDGES["bot2"][0], start + EDGES["bot2"][1] + FRAME))
+    assert windows["phi1"] == pytest.approx((start + EDGES["phi1"][0], start + EDGES["phi1"][1]))
+    assert windows["phi2"] == pytest.approx((start + EDGES["phi2"][0], start + EDGES["phi2"][1]))
     assert windows["load"] == windows["phi1"]
 
 
@@ -208,7 +219,9 @@ def test_deck_input_holds_the_plan_at_every_sampling_instant():
 def test_deck_input_is_a_continuous_tone_over_the_frame():
     frame = TONES[3]
     real = tone.input_expression(PLAN, "real")
-    for time in np.linspace(frame.origin - 5e-9, frame.origin + 74e-9, 37):
+    # from the start of its tracking to 1 ns before the next frame's input takes over
+    track = TIMING["track"] * 1e-9
+    for time in np.linspace(frame.origin - track, frame.origin + PLAN.frame - track - 1e-9, 37):
         assert expression_value(real, time) == pytest.approx(frame.value(time).real, abs=1e-9)
 
 
@@ -219,12 +232,25 @@ def pulse_of(text, name):
 
 def test_deck_phase_pulses_follow_the_sizing():
     text = tone.deck_text(PLAN, SIZING, tone.symbol_pins())
-    # bank 0 tracks from the start until smp0 falls 0.2 ns after its instant at 5 ns
-    assert pulse_of(text, "smp0") == ["{vdd}", "0", "5.15n", "0.1n", "0.1n", "74.7n", "80n"]
-    assert pulse_of(text, "smp3") == ["{vdd}", "0", "35.15n", "0.1n", "0.1n", "44.7n", "80n"]
-    assert pulse_of(text, "bot1") == ["{vdd}", "0", "14.95n", "0.1n", "0.1n", "0.4n", "80n"]
-    assert pulse_of(text, "phi1") == ["0", "{vdd}", "35.95n", "0.1n", "0.1n", "16.4n", "80n"]
-    assert pulse_of(text, "phi2") == ["0", "{vdd}", "52.95n", "0.1n", "0.1n", "16.4n", "80n"]
+    track, edge = TIMING["track"], TIMING["edge"]
+    edges = {pin: (rise * 1e9, fall * 1e9) for pin, (rise, fall) in EDGES.items()}
+
+    def ns(value):
+        return f"{value:.6g}n"
+
+    def pulse(levels, delay, hold):
+        # delay to the start of the first edge, shifted by the track before bank 0's instant
+        return [*levels, ns(track + delay - edge / 2), ns(edge), ns(edge), ns(hold), "80n"]
+
+    # bank 0 tracks from the start until smp0 falls the release after its instant at the track time
+    high, low = ("{vdd}", "0"), ("0", "{vdd}")
+    assert pulse_of(text, "smp0") == pulse(high, edges["smp0"][1], 80 - (track + edges["smp0"][1]) - edge)
+    assert pulse_of(text, "smp3") == pulse(high, edges["smp3"][1], 80 - (track + edges["smp3"][1]) - edge)
+    # bot1 stays low from its instant until it rises again the release and grounding later
+    bot1 = edges["bot1"]
+    assert pulse_of(text, "bot1") == pulse(high, bot1[1], bot1[0] - bot1[1] - edge)
+    for pin in ("phi1", "phi2"):
+        assert pulse_of(text, pin) == pulse(low, edges[pin][0], edges[pin][1] - edges[pin][0] - edge)
     assert "xdut in_ip in_in in_qp in_qn smp0 " in text
     assert " vdd 0 dft4\n" in text
 

@@ -8,15 +8,15 @@ sampler release events, each switch state held static
 * drive the state just before that event.
 .param event = 0
 .param vcm = 0.7
-.param cw = 6.9
-.param cl = 6.9
-.param wsn = 2
-.param wsp = 4
+.param cw = 6.03
+.param cl = 6.03
+.param wsn = 1
+.param wsp = 2
 .param ls = 0.15
 .param wdn = 0.42
 .param wdp = 0.84
 .param ld = 0.15
-.param wb = 4
+.param wb = 2
 .param lb = 0.15
 
 * C = Im(Y) / omega holds at any frequency when every node is driven, so low

@@ -14,15 +14,15 @@ sampler energy per sample, one cell at a DC input of V_CM
 .param cload = 100f
 .param rload = 100
 
-.param cw = 6.9
-.param cl = 6.9
-.param wsn = 2
-.param wsp = 4
+.param cw = 6.03
+.param cl = 6.03
+.param wsn = 1
+.param wsp = 2
 .param ls = 0.15
 .param wdn = 0.42
 .param wdp = 0.84
 .param ld = 0.15
-.param wb = 4
+.param wb = 2
 .param lb = 0.15
 
 vdd vdd 0 {vdd}

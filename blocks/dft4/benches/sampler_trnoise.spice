@@ -8,15 +8,15 @@ sampler copy a over 1200 samples, with the switch noise in series
 * breakpoints meet, so hold must divide 100 ps and track and period must be
 * whole numbers of holds. The sizes must equal those of release_noise.
 .param vcm = 0.7
-.param cw = 6.9
-.param cl = 6.9
-.param wsn = 2
-.param wsp = 4
+.param cw = 6.03
+.param cl = 6.03
+.param wsn = 1
+.param wsp = 2
 .param ls = 0.15
 .param wdn = 0.42
 .param wdp = 0.84
 .param ld = 0.15
-.param wb = 4
+.param wb = 2
 .param lb = 0.15
 .param tgate_density = 2.6e-17
 .param bottom_density = 7.6e-18

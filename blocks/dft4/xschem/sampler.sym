@@ -3,7 +3,7 @@ v {xschem version=3.4.5 file_version=1.2
 G {}
 K {type=subcircuit
 format="@name @pinlist @symname cw=@cw cla=@cla clb=@clb wsn=@wsn wsp=@wsp ls=@ls wdn=@wdn wdp=@wdp ld=@ld wb=@wb lb=@lb"
-template="name=x1 cw=6.9 cla=6.9 clb=6.9 wsn=2 wsp=4 ls=0.15 wdn=0.42 wdp=0.84 ld=0.15 wb=4 lb=0.15"
+template="name=x1 cw=6.03 cla=6.03 clb=6.03 wsn=1 wsp=2 ls=0.15 wdn=0.42 wdp=0.84 ld=0.15 wb=2 lb=0.15"
 }
 V {}
 S {}

@@ -3,7 +3,7 @@ v {xschem version=3.4.5 file_version=1.2
 G {}
 K {type=subcircuit
 format="@name @pinlist @symname wsn=@wsn wsp=@wsp ls=@ls wb=@wb lb=@lb"
-template="name=x1 wsn=2 wsp=4 ls=0.15 wb=4 lb=0.15"
+template="name=x1 wsn=1 wsp=2 ls=0.15 wb=2 lb=0.15"
 }
 V {}
 S {}
