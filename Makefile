@@ -104,7 +104,9 @@ settle-bench:
 	$(PYTHON) -m diasc.settle deck
 
 # the sampler characterisation table, committed as diasc/tables/sampler.txt; not part of make test.
-# SAMPLER_TABLE="--unit W --bottom WB --track NS --out PATH" makes it at another point.
+# It is made at the sizing's unit, bottom-plate switch and tracking time, or where
+# SAMPLER_TABLE="--unit W --bottom WB --track NS --out PATH" says.
+SAMPLER_TABLE ?= $(shell $(PYTHON) -c 'from diasc.sizing import load_sizing; s = load_sizing("$(BLOCK)/sizing.yaml"); print("--unit %g --bottom %g --track %g" % (s.unit_width, s.switches["bottom"]["w"], s.timing["track"]))')
 sampler-table: netlists
 	time $(PYTHON) -m diasc.sampler_table $(SAMPLER_TABLE)
 

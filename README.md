@@ -37,7 +37,7 @@ Nothing built is committed. Netlists, device cells, GDS and sign-off reports are
 |---|---|---|
 | `diasc/tables/switch_*.txt` | `python3 kit/switch_tables.py`, the bench `kit/switch_tables.spice` at tt, ss and ff through `signoff sim` | 87 s (2026-12-20) |
 | `diasc/tables/sampler.txt` | `make sampler-table`, the sampler, tracking and sampler_energy benches over the table's grid, at the sizing's unit, bottom-plate switch and tracking time when `diasc size` makes it | 377 s with four runs at once (2026-12-20) |
-| `blocks/dft4/sizing.yaml`, `diasc/tables/sampler.txt` | `make sizing` (`diasc size`), the least-area sizing, with the sampler table made again at its point | SIZETIME |
+| `blocks/dft4/sizing.yaml`, `diasc/tables/sampler.txt` | `make sizing` (`diasc size`), the least-area sizing, with the sampler table made again at its point | 2 min 36 s for a search that makes no table, 6 to 10 min more for each table made again (2026-12-21) |
 | `blocks/dft4/xschem/dft4.sch`, `dft4.sym`, `caparray.sch`, `caparray.sym` | `make dft4-schematic`, from the flow graph and the sizing | 0.5 s (2026-12-20) |
 | `blocks/dft4/benches/tone.spice`, `mc.spice` | `make tone-bench`, from the sizing, the dft4 symbol and netlist | 1.1 s for both (2026-12-20) |
 | `blocks/dft4/benches/settle.spice` | `make settle-bench`, from the sizing and the dft4 symbol | 0.6 s (2026-12-20) |
