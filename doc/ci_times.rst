@@ -6,7 +6,7 @@ CI must end within 60 minutes on a two-core machine, and the target for the whol
 Measured steps
 --------------
 
-The times below come from one run of ``.ci/run`` on 2026-12-20 in a clean clone of main at commit 12e90de, which drew the capacitor array, its check and the floorplan skeleton with its area model (issue 16). It was pinned to two cores with ``taskset -c 0,1`` and started with an empty HOME, while other work ran on the machine's other cores. The Python packages were already present, so the install step took no downloads.
+The times below come from one run of ``.ci/run`` on 2026-12-21 in a clean clone of main at commit b9aa868, which added ``diasc size`` and its sized point (issue 17). It was pinned to two cores with ``taskset -c 0,1`` and started with an empty HOME, while other work ran on the machine's other cores. The Python packages were already present, so the install step took no downloads.
 
 .. list-table::
    :header-rows: 1
@@ -23,49 +23,49 @@ The times below come from one run of ``.ci/run`` on 2026-12-20 in a clean clone 
      - 2
    * - layouts
      - Magic device cells and the klayout.db drawing of share2, driver, tgate, swgroup, the sampler test cell and the capacitor array
-     - 10
+     - 11
    * - pytest
-     - 967 tests and 14 expected failures, among them the drawing tests, which run Magic, the array drawn twice and read back, and one floorplan skeleton drawn for the area model
-     - 167
+     - 1094 tests and 14 expected failures, among them the drawing tests, which run Magic, the array drawn twice and read back, one floorplan skeleton for the area model, one array extraction for the wiring model, and the tests of ``diasc size`` (about 100 s, the reduced grid and the search on it)
+     - 313
    * - ``make array-check``
      - the array's extraction and its check at tt, ss and ff
      - 4
    * - ``make area-report``
      - two floorplan skeletons drawn, at the sizing and at the least unit of the noise row
-     - 16
+     - 17
    * - ``diasc check share2u``
      - feedthrough at tt, ss and ff
-     - 12
+     - 14
    * - ``diasc check sharemul``
      - noise, feedthrough and settling at tt, ss and ff
-     - 52
+     - 68
    * - ``diasc check share2``
      - noise, trnoise, feedthrough and settling at tt, ss and ff
-     - 231
+     - 255
    * - ``diasc check sampler``
-     - the two release events and the trnoise transient at tt, ss and ff; the ff transient, with 5 ps holds, takes about 8 minutes of it
-     - 756
+     - the two release events and the trnoise transient at tt, ss and ff, at the sized sampler
+     - 589
    * - ``diasc check dft4 --corners tt``
      - the tone and settle benches at tt and the ten events of bin 1 (the matrix run and one run an event)
-     - 237
+     - 267
    * - ``signoff run``, drc, lvs and pex
-     - share2, swgroup, tgate, driver, the sampler test cell and the capacitor array. Sign-off runs them beside the spec benches and reported drc 22 s, lvs 20 s and pex 20 s of wall time.
+     - share2, swgroup, tgate, driver, the sampler test cell and the capacitor array. Sign-off runs them beside the spec benches and reported drc 150 s, lvs 141 s and pex 140 s of wall time.
      - (beside spec)
    * - ``signoff run``, spec
      - the tone bench at tt, ss and ff, the settle bench at ss and the 30 Monte Carlo samples at tt
-     - 581
+     - 558
    * - ``signoff run``, faults
      - ktc_doubled, worst_corner and frozen_weights (their tests), mim_halved (the tone bench again at tt, ss and ff) and switch_quarter (the settle bench at ss, void at once)
-     - 376
+     - 354
    * - total
      -
-     - 2464
+     - 2474
 
-The whole run took 41 minutes 4 seconds, past the 40-minute target and inside the 60-minute limit, against 34 minutes 38 seconds for the last run of issue 15 at commit 5f5126f. The array and the floorplan add about a minute (47 s of tests, 20 s of checks and drawing, a few seconds of drc, lvs and pex). The rest of the difference is in steps that did not change (share2, the sampler check and the spec benches ran 10 to 20 % slower than in the earlier run), which points to the load of the other work on the machine rather than to the change.
+The whole run took 41 minutes 14 seconds, past the 40-minute target and inside the 60-minute limit, against 41 minutes 4 seconds for issue 16's run at commit 12e90de. The tests of ``diasc size`` and the layout models add about 150 s to pytest, and the sampler check is 170 s shorter at the sized sampler.
 
 ``diasc check dft4 --corners tt,ss,ff --mc 30 --seed 7`` is not part of CI. It took 18 minutes on five cores (doc/dft4_check.rst), about an hour of one core, of which the 90 Monte Carlo samples take half.
 
-The generated tables, decks and the first sizing are not made in CI. ``python3 kit/switch_tables.py`` writes the switch tables in 87 s, ``make sampler-table`` writes the sampler table in 377 s with four runs at once, ``make sizing`` writes the sizing in 61 s on an idle machine (98 s beside other runs), ``make cell-sizes`` draws and checks the switch cells at three widths in about 60 s, ``make area-model`` draws the three skeletons of the area model in 22 s, and ``make tone-bench`` and ``make settle-bench`` write their decks in about a second (runs of 2026-12-20 on this machine).
+The generated tables, decks and the first sizing are not made in CI. ``python3 kit/switch_tables.py`` writes the switch tables in 87 s, ``make sampler-table`` writes the sampler table in 377 s with four runs at once, ``make sizing`` writes the sizing in 61 s on an idle machine (98 s beside other runs), ``make cell-sizes`` draws and checks the switch cells at three widths in about 60 s, ``make area-model`` draws the three skeletons of the area model in 22 s, ``make layout-caps`` draws and extracts the arrays and skeletons of the layout models in about 40 s, ``make sizing`` searches in 2 min 36 s on one core when the sampler table is already at its point, and ``make tone-bench`` and ``make settle-bench`` write their decks in about a second (runs of 2026-12-20 on this machine).
 
 Budget of the steps to join
 ---------------------------
@@ -80,10 +80,6 @@ Each budget is an estimate on two cores, with the basis it rests on. Each step i
      - Order
      - Budget (s)
      - Basis
-   * - tests of ``diasc size``: the reduced grid and the neighbour check
-     - 7
-     - 120
-     - model evaluations only, no simulation
    * - switch_quarter on a width that can be quartered
      - 7
      - 45
@@ -110,7 +106,7 @@ Each budget is an estimate on two cores, with the basis it rests on. Each step i
      - 1.5 times today's 213 s
    * - total to join
      -
-     - 1270
+     - 1150
      -
 
-With every step of the table joined, CI would take about 2464 + 1270 = 3734 s, 62 minutes, past the 60-minute limit and far past the 40-minute target. Before step 8 joins, at least 12 minutes must therefore come out of the steps that run today, by making benches cheaper, never by dropping a check. The largest candidates are the ff transient of ``diasc check sampler`` (about 480 s for a cell that the layout does not change) and the tone run at tt that ``diasc check dft4`` and sign-off both make (about 200 s).
+With every step of the table joined, CI would take about 2474 + 1150 = 3624 s, 60 minutes, at the 60-minute limit and far past the 40-minute target. Before step 8 joins, at least 10 minutes must therefore come out of the steps that run today, by making benches cheaper, never by dropping a check. The largest candidates are the ff transient of ``diasc check sampler`` (about 480 s for a cell that the layout does not change) and the tone run at tt that ``diasc check dft4`` and sign-off both make (about 200 s).

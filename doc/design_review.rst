@@ -159,7 +159,7 @@ A review of the layout plan, made before any dft4 cell was drawn, found the case
    * - LR5
      - serious
      - CI time: 30 Monte Carlo runs and extraction would take CI past 60 minutes.
-     - Covered so far. The Monte Carlo deck holds the three 22.5 degree frames only, and doc/ci_times.rst gives the measured time of every CI step on two cores beside a budget for every step still to join. That budget puts the whole run at about 62 minutes, so about 12 minutes must come out of today's steps, by cheaper benches, before step 8 joins.
+     - Covered so far. The Monte Carlo deck holds the three 22.5 degree frames only, and doc/ci_times.rst gives the measured time of every CI step on two cores beside a budget for every step still to join. That budget puts the whole run at about 60 minutes, so about 10 minutes must come out of today's steps, by cheaper benches, before step 8 joins.
    * - LR6
      - moderate
      - The sampler cell held the four MiMs that the array will hold, so its switch group could not pass LVS and its extracted figures would come from a topology dft4 does not use.
