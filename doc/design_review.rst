@@ -208,3 +208,7 @@ Findings while building
      - serious
      - The drawn floorplan skeleton at the sizing is 32,126 um2, more than twice the 15,000 um2 row, and 28,600 um2 at the least unit of the noise row against the 8,000 um2 stretch. The array alone is 14,290 um2. Its pitch is set by capm.11 between units on different bottom-plate nets, and its area by the four channels of eight shielded trunks that every cluster needs, because the two units of each operand lie point-symmetric about the cluster's centre, so that every two operands of a group cross and a second routing layer (metal 3, 1.34 um from any MiM) is needed. The rest is channels, strips, lines and ring that do not shrink with the unit.
      - Open. Pending row dft4:spec:area* carries the figures. The search of step 7 can only trade noise and settling against area inside this floorplan. Closing the row needs another array, for instance one with bottom plates shared between neighbours and fewer trunks per channel.
+   * - P8
+     - serious
+     - Bottom-plate switches stay on through read-out; their thermal noise reaches the floating outputs through the MiMs. The model and noise_uv leave it out; with it the noise row is missed.
+     - Open. Pending row dft4:spec:noise*.

@@ -12,7 +12,7 @@ The dft4 schematic is written by ``diasc/schematic.py`` from the flow graph of `
      - Function
    * - in_ip, in_in, in_qp, in_qn
      - input
-     - I and Q inputs, pseudo-differential around V_CM
+     - I and Q inputs, pseudo-differential around V_CM. The figures of this document hold for a low-impedance source, as the benches' ideal one. A source resistance adds to the tracking time constant of a bank's operands and so lengthens tracking, the worst operation of the settling row at ss.
    * - smp0 to smp3
      - input
      - top-plate sampling phase of bank n, high while the bank tracks
@@ -133,7 +133,7 @@ The tone bench (``blocks/dft4/benches/tone.spice``, written by ``make tone-bench
    * - spur_dbc
      - largest off-bin output over the on-bin output of the noiseless transient, worst tone frame and copy
    * - noise_uv
-     - rms noise of the worst bin, Re and Im of one copy together, summed over the events of a frame
+     - rms noise of the worst bin, Re and Im of one copy together, summed over the events of a frame. It counts the noise that the switch openings freeze and leaves out the live noise of the bottom-plate switches at read-out.
    * - energy_pj
      - vdd times the charge drawn from vdd over one tone frame, plus vdd times the charge each phase source delivers while it is high; a 100 fF load driven like phi1 must read C V^2 within 2 % or no energy is printed
 
@@ -196,7 +196,7 @@ Results on the schematic
      - 0.49
      -
 
-Every row is met at every corner on the schematic. An earlier run of the same bench without the operating-point guesses on the bottom nets read the same SNDR within 0.05 dB (0.4 dB for the noiseless figure at tt) and the same energy within 0.3 %, and spurs of -88.3 dBc at tt and -79.4 dBc at ff, which shows that spurs below about -80 dBc are the simulator's resolution and not the circuit's. The noise reads 1 % under the flow graph's 4 kT/C_node, because the operand nodes carry the switches' own capacitance besides the MiMs. The energy reads 9 to 11 % over the prediction, which prices the gate charge of the switches and drivers from the switch tables and leaves out the drivers' junction charge and crossover current, as the sampler's energy bench found. The fitted gains fall from 0.995 on bin 1 to 0.989 on bin 3 at tt, a sampling lag of about 0.24 ns that the one gain per bin takes up (DR6). The explain column of the spur row is the sampler's off-bin spur, an upper bound, because with 4 points the sampler's odd harmonics fold onto the tone's own bin.
+Every row but the noise row is met at every corner on the schematic. The bottom-plate switches stay on through read-out, so the thermal noise of each on its bottom-plate net reaches the floating outputs through the MiMs while they are read; noise_uv leaves that noise out, and with it counted the noise row is missed. An earlier run of the same bench without the operating-point guesses on the bottom nets read the same SNDR within 0.05 dB (0.4 dB for the noiseless figure at tt) and the same energy within 0.3 %, and spurs of -88.3 dBc at tt and -79.4 dBc at ff, which shows that spurs below about -80 dBc are the simulator's resolution and not the circuit's. The noise reads 1 % under the flow graph's 4 kT/C_node, because the operand nodes carry the switches' own capacitance besides the MiMs. The energy reads 9 to 11 % over the prediction, which prices the gate charge of the switches and drivers from the switch tables and leaves out the drivers' junction charge and crossover current, as the sampler's energy bench found. The fitted gains fall from 0.995 on bin 1 to 0.989 on bin 3 at tt, a sampling lag of about 0.24 ns that the one gain per bin takes up (DR6). The explain column of the spur row is the sampler's off-bin spur, an upper bound, because with 4 points the sampler's odd harmonics fold onto the tone's own bin.
 
 Halved capacitor
 ----------------

@@ -267,7 +267,7 @@ Corner reduction
 Flow graph
 ----------
 
-``diasc.flowgraph`` describes a transform as a list of operations on named capacitors, in the order they happen. Each capacitor is named after the net of its top plate, has a size in unit capacitors and is of kind operand or steal. Voltages are deviations from V_CM. A real differential value x is held as +x/2 on the p capacitor and -x/2 on the n capacitor, and a complex sample is x_n = (v_ip - v_in) + j (v_qp - v_qn). The shares treat every bottom plate as grounded, as it is from the release of its bank to the end of the frame. An 8-point transform or a charge-sharing filter is another graph of the same operations.
+``diasc.flowgraph`` describes a transform as a list of operations on named capacitors, in the order they happen. Each capacitor is named after the net of its top plate, has a size in unit capacitors and is of kind operand or steal. Voltages are deviations from V_CM. A real differential value x is held as +x/2 on the p capacitor and -x/2 on the n capacitor, and a complex sample is x_n = (v_ip - v_in) + j (v_qp - v_qn). The shares treat every bottom plate as grounded, as it is from the release of its bank to the end of the frame. The bottom plate is grounded through its switch, whose thermal noise reaches the floating outputs through the MiMs while they are read, and the model's noise figures leave that noise out. An 8-point transform or a charge-sharing filter is another graph of the same operations.
 
 .. list-table::
    :header-rows: 1

@@ -88,7 +88,7 @@ The sized point
    * - unit MiM side
      - 6.9 um (99.4 fF)
      - 6.03 um (76.4 fF)
-     - the noise row at ss, with 10 % of room
+     - the noise row at ss, with 10 % of room, by the model's noise, which leaves out the bottom-plate switches' noise at read-out
    * - sampling nfet/pfet
      - 2/4 um
      - 1/2 um
@@ -169,7 +169,7 @@ Predicted figures at the sized point, from ``diasc size`` (the model with the dr
      - 29,047
      - 15,000 (stretch 8,000)
 
-The binding rows are the noise at ss, tt and ff. The energy at ff is 0.753 pJ for the sampling and bottom-plate switches with their drivers, 0.297 pJ for the processing switches with theirs and 0.857 pJ for the phase lines of the drawn floorplan. Every switch's width and settling margin at ss is in the report: the tracking leaves 0.062 % of V_FS inside the room and the worse processing phase 0.159 %.
+The binding rows are the noise at ss, tt and ff. The model's noise leaves out the bottom-plate switches' noise at read-out, with which the noise row is missed. The energy at ff is 0.753 pJ for the sampling and bottom-plate switches with their drivers, 0.297 pJ for the processing switches with theirs and 0.857 pJ for the phase lines of the drawn floorplan. Every switch's width and settling margin at ss is in the report: the tracking leaves 0.062 % of V_FS inside the room and the worse processing phase 0.159 %.
 
 The stretch area row is not met by the area model at the sized point, 29,047 against 8,000 um2, and neither is the area row. No other row holds the area back: the noise row sets the unit, and at the least unit the noise row allows (5.9 um, MiMs alone) the skeleton is still 28,600 um2. The floorplan itself holds it back, the array's channels and the switch strips (doc/caparray.rst).
 

@@ -2,7 +2,7 @@
 
 diasc sizes passive charge-domain front ends (charge sharing, capacitive scaling and FFT-style butterflies) on SKY130 at 1.8 V from the equations of the reference thesis, Passive Switched-Capacitor based Filter Design, Optimization, and Calibration for Sensing Applications (M. Sturm, University of Minnesota, 2013). Each sizing is then proved in ngspice and in layout. The proving block is dft4, a pseudo-differential complex 4-point charge-domain DFT sampling at 100 MS/s.
 
-The project is being built cell by cell. Today it holds share2, the two-point share cell of dft4, from schematic to a layout that is clean in DRC, LVS and extraction, and the model library that the commands stand on: the charge-domain operations, their noise, clock feedthrough, charge injection, capacitor mismatch, settling with voltage-dependent switches, the output-copy wire swap and switch energy, with the switch tables of the kit at tt, ss and ff (`doc/model.rst`). dft4 is described as a flow graph of operations on named capacitors, which gives its ideal and actual matrices, its noise event by event, its switch list and its share pairs. The sampler of dft4 (one input wire of one bank: a switch group, its two drivers and four unit MiMs) is characterised over V_CM, V_FS, switch width and corner in a committed table. `diasc explain dft4` prints every row of the specification term by term for the sizing in `blocks/dft4/sizing.yaml`. `diasc check share2`, `share2u`, `sharemul` and `sampler` hold the model to ngspice on those cells (`doc/cell_checks.rst`). The dft4 schematic is generated from the flow graph and the sizing, from the cells its layout will be placed from (switch groups, processing transmission gates, drivers and a capacitor array), and its tone, settle and Monte Carlo benches hold it to every row of the specification but the area (`doc/dft4_schematic.rst`). The switch cells are drawn with klayout.db from Magic's device generators through one module of drawing helpers (`diasc/drawing.py`) and are clean in DRC, LVS and extraction (`doc/switch_cells.rst`). The capacitor array is placed from the flow graph in one common-centroid cluster per share group and drawn with shielded trunks that match the operand nets of each group. It is clean in DRC, LVS and extraction, and `make array-check` holds the extracted capacitance of every operand net to its share group and prints the flow graph's spur over the extracted capacitance matrix. A floorplan skeleton of dft4 gives the area model, and `make area-report` prints the drawn area against the area row (`doc/caparray.rst`). `python3 -m diasc.sampler_table extracted` prints the sampler's figures on its drawn and extracted test cell beside the table (`doc/cell_checks.rst`). `diasc check dft4` holds the model to those benches at every corner it is given (`doc/dft4_check.rst`). `diasc size` chooses the sizing for the least drawn area under every row at every corner with SciPy, making the sampler table again where it lands (`doc/sizing.rst`). The commands `build` and `signoff` are not built yet, and each says so.
+The project is being built cell by cell. Today it holds share2, the two-point share cell of dft4, from schematic to a layout that is clean in DRC, LVS and extraction, and the model library that the commands stand on: the charge-domain operations, their noise, clock feedthrough, charge injection, capacitor mismatch, settling with voltage-dependent switches, the output-copy wire swap and switch energy, with the switch tables of the kit at tt, ss and ff (`doc/model.rst`). dft4 is described as a flow graph of operations on named capacitors, which gives its ideal and actual matrices, its noise event by event, its switch list and its share pairs. The sampler of dft4 (one input wire of one bank: a switch group, its two drivers and four unit MiMs) is characterised over V_CM, V_FS, switch width and corner in a committed table. `diasc explain dft4` prints every row of the specification term by term for the sizing in `blocks/dft4/sizing.yaml`. `diasc check share2`, `share2u`, `sharemul` and `sampler` hold the model to ngspice on those cells (`doc/cell_checks.rst`). The dft4 schematic is generated from the flow graph and the sizing, from the cells its layout will be placed from (switch groups, processing transmission gates, drivers and a capacitor array), and its tone, settle and Monte Carlo benches hold it to every row of the specification but the area and the noise row, whose figure leaves out the bottom-plate switches' noise at read-out (`doc/dft4_schematic.rst`). The switch cells are drawn with klayout.db from Magic's device generators through one module of drawing helpers (`diasc/drawing.py`) and are clean in DRC, LVS and extraction (`doc/switch_cells.rst`). The capacitor array is placed from the flow graph in one common-centroid cluster per share group and drawn with shielded trunks that match the operand nets of each group. It is clean in DRC, LVS and extraction, and `make array-check` holds the extracted capacitance of every operand net to its share group and prints the flow graph's spur over the extracted capacitance matrix. A floorplan skeleton of dft4 gives the area model, and `make area-report` prints the drawn area against the area row (`doc/caparray.rst`). `python3 -m diasc.sampler_table extracted` prints the sampler's figures on its drawn and extracted test cell beside the table (`doc/cell_checks.rst`). `diasc check dft4` holds the model to those benches at every corner it is given (`doc/dft4_check.rst`). `diasc size` chooses the sizing for the least drawn area under every row at every corner with SciPy, making the sampler table again where it lands (`doc/sizing.rst`). The commands `build` and `signoff` are not built yet, and each says so.
 
 ## Setting up
 
